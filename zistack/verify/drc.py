@@ -1,0 +1,92 @@
+"""Kit KLayout DRC on one cell: full rule set (main + extra), no density, --mp=1.
+
+    res = run_drc(Path("x.gds"), "zs_inv", Path("build/drc/zs_inv"))
+    res.clean, res.counts  -> {"M1.b": 2, ...}
+
+Violations are counted from the .lyrdb the deck writes (klayout.rdb), and
+cross-checked against the exit code (0 = clean, 1 = violations). A missing
+report or a disagreement raises VerifyError naming the log.
+
+CLI: python -m zistack.verify.drc GDS TOPCELL RUN_DIR   (exit 1 on violations, 2 on error)
+"""
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from .. import kit
+from . import VerifyError
+from ._proc import check_cell, clear, run_logged
+
+
+@dataclass
+class DrcResult:
+    counts: dict = field(default_factory=dict)  # rule name -> number of violations (only > 0)
+    report: Path | None = None                  # the .lyrdb
+    log: Path | None = None                     # console output of run_drc.py
+    rc: int = 0
+    seconds: float = 0.0
+
+    @property
+    def total(self) -> int:
+        return sum(self.counts.values())
+
+    @property
+    def clean(self) -> bool:
+        return self.total == 0
+
+    def summary(self) -> str:
+        rules = ", ".join(f"{k}: {v}" for k, v in sorted(self.counts.items()))
+        verdict = "CLEAN" if self.clean else f"{self.total} violations ({rules})"
+        return f"DRC {verdict} in {self.seconds:.1f} s, report {self.report}"
+
+
+def count_lyrdb(path: Path) -> dict:
+    """Items per rule (category name) in a KLayout report database."""
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    counts = Counter()
+    for item in db.each_item():
+        counts[db.category_by_id(item.category_id()).name()] += 1
+    return dict(counts)
+
+
+def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    check_cell(gds, topcell)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    clear(run_dir, [f"{gds.stem}_{topcell}_*", "drc_run_*.log"])
+    log = run_dir / "run_drc.console.log"
+    cmd = [kit.kit_python(), str(kit.drc_dir() / "run_drc.py"), f"--path={gds}",
+           f"--topcell={topcell}", f"--run_dir={run_dir}", "--no_density", "--mp=1"]
+    rc, secs = run_logged(cmd, log, run_dir)
+    report = run_dir / f"{gds.stem}_{topcell}_full.lyrdb"
+    if not report.is_file():
+        raise VerifyError(f"DRC wrote no report {report.name} (rc {rc}); see {log}")
+    counts = count_lyrdb(report)
+    res = DrcResult(counts=counts, report=report, log=log, rc=rc, seconds=secs)
+    if rc == 0 and res.total:
+        raise VerifyError(f"DRC exit 0 but {res.total} items in {report}; see {log}")
+    if rc != 0 and not res.total:
+        raise VerifyError(f"DRC exit {rc} but no items in {report}; see {log}")
+    return res
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    try:
+        res = run_drc(Path(argv[0]), argv[1], Path(argv[2]))
+    except VerifyError as e:
+        print(f"{argv[1]}: DRC ERROR: {e}", file=sys.stderr)
+        return 2
+    print(f"{argv[1]}: {res.summary()}")
+    return 0 if res.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+# zistack
+
+Stacking-MOS cross-domain interface cells for the IHP SG13G2 open process kit, drawn by
+klayout.db scripts from one rule table, verified by the kit's own DRC and LVS decks, and
+taught as graded labs.
+
+On a fresh machine (with the kit at `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` as set up there):
+
+```sh
+make          # sets up .venv, builds every reference cell and verifies it, prints a summary
+make test     # sets up .venv, runs the same stages, then the test suite (pytest)
+```
+
+`make help` lists the single stages. Every stage prints its wall time (`[time] ...`); build
+products go to `build/` (git-ignored). CI (`.ci/run`) runs `make test`.
+
+## Layout of the repository
+
+| path | what it holds |
+|---|---|
+| `rules/sg13g2_rules.toml` | the rule table: every layout rule value a generator uses, with the kit rule name, kind, deck file and section of the layout rules; plus the kit layer numbers |
+| `rules/measure_kit.py`, `rules/sg13g2_template.json` | the row template measured from the kit's sg13g2_stdcell GDS and LEF (`make template` re-measures; it refuses to overwrite a different file without `--force`) |
+| `zistack/draw.py` | drawing primitives (boxes on the grid, contacts, poly contacts, pins, boundary) |
+| `zistack/cells/` | one generator per family (`row.py` frame, `mosrow.py` MOS rows, `tap.py`, `fill.py`, `inverter.py`); `__init__.py` is the catalogue: one definition per cell |
+| `zistack/verify/` | `drc.py`, `lvs.py` (kit decks), `connect.py` (cells without devices), `xor.py` (no kit twin), `abut.py` + `abutment.py` (abutment array), `check.py`, `summary.py` |
+| `schematics/` | hand-written reference CDL, one `.SUBCKT` per cell, same name as the GDS top cell |
+| `tests/` | pytest: rule table against the kit decks, template against the kit, cells, damage tests |
+
+## Cells so far
+
+| cell | what | width |
+|---|---|---|
+| `zs_tap` | well and substrate tap (CORE WELLTAP) | 0.96 µm |
+| `zs_fill_1` | one-site filler without taps (CORE SPACER), stands between tap cells | 0.48 µm |
+| `zs_rxinv_1` | baseline receiver inverter x1 (N 0.74 / P 1.12 µm, L 0.13 µm) | 1.44 µm |
+
+## What the checks mean
+
+- **DRC**: the kit's `run_drc.py`, full rule set (main + extra), `--no_density` (a single cell
+  cannot meet density), `--mp=1`; violations counted per rule from its `.lyrdb`, cross-checked
+  with its exit code.
+- **LVS**: the kit's `run_lvs.py` against the hand-written CDL; its exit code is 0 even on a
+  mismatch, so the verdict is read from its logs (both must agree). The kit deck writes an empty
+  netlist for a cell with no device (the kit's own fill cells fail its LVS), so for `zs_tap` and
+  `zs_fill_1` a klayout.db connectivity extraction stands in: no devices in the schematic, each
+  port one labelled net, no shorts, no unlabelled Metal1 net.
+- **XOR**: Activ, GatPoly and Metal1 against every kit cell of the same width; a cell equal to a
+  kit cell fails.
+- **Abutment**: every cell beside itself, in mirrored rows sharing rails, and between kit cells
+  (sg13g2_inv_1, tiehi, fill_2, buf_2; read into the test array only); tapless cells stand between
+  `zs_tap` cells. One kit DRC run, full rule set.
+- **Damage tests** (`tests/test_damage.py`, `tests/test_rule_table.py`): a Metal1 space one grid
+  step under M1.b fails DRC with M1.b; the input's only contact removed fails LVS; a rail short in
+  the tap fails the connectivity check; a wrong value, rule name, deck or layer in the rule table
+  fails its test.
