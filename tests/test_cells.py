@@ -59,7 +59,7 @@ def test_abutment_array_is_clean(results):
 
 
 GENERATORS = [ROOT / "zistack" / "draw.py", *sorted((ROOT / "zistack" / "cells").glob("*.py"))]
-DEVICE_SIZE_ARGS = {"wn", "wp"}   # device widths are the cells' design, not layout rules
+DEVICE_SIZE_ARGS = {"wn", "wp", "tie_wn", "tie_wp"}   # device widths are the cells' design, not layout rules
 TOLERANCE_BELOW = 1e-5            # smaller floats are float-comparison tolerances, far under the grid
 
 

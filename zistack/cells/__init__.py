@@ -1,9 +1,16 @@
-"""Every zistack cell, defined once: this catalogue feeds the layout, the schematics check,
-LVS, the abutment arrays and (later) every view."""
+"""Every zistack cell, defined once: this catalogue feeds the layout, the schematic checks,
+LVS, the abutment arrays and the views.
+
+Device sizes (µm) are the cells' design (reports/sizing.md), not layout rules:
+    receiver  x1 N 0.35 / P 0.52, x2 N 0.70 / P 1.04
+    transmitter x1 N 0.40 / P 0.58, x2 N 0.80 / P 1.16, x4 two x2 fingers or units
+    tie devices N 0.42 / P 0.62
+The stacked header/footer devices have the input devices' size, as in the thesis (Table 2.6).
+"""
 from dataclasses import dataclass
 from typing import Callable
 
-from . import fill, inverter, tap
+from . import fill, inverter, stacked, tap, tie
 
 
 @dataclass(frozen=True)
@@ -11,21 +18,53 @@ class CellDef:
     name: str
     build: Callable            # () -> Canvas
     pins: tuple                # signal pins, then VDD, VSS
-    function: str              # Verilog-style expression of the output, "" if none
+    function: str              # output function, "" if none
     lef_class: str             # CORE, CORE WELLTAP, CORE SPACER, CORE TIEHIGH, CORE TIELOW
     lab: int
+    family: str
     tapless: bool = False      # stands between tap cells
     has_devices: bool = True
 
 
-CELLS = {c.name: c for c in [
-    CellDef("zs_tap", lambda: tap.build("zs_tap"), ("VDD", "VSS"), "", "CORE WELLTAP", 5,
+INV = ("A", "Y", "VDD", "VSS")
+TIE = dict(tie_wn=0.42, tie_wp=0.62)   # tie devices N / P width, alone and inside STC cells
+
+
+def _inv(name, lab, family, **kw):
+    return CellDef(name, lambda: inverter.build(name, **kw), INV, "Y = !A", "CORE", lab, family)
+
+
+def _stack(name, lab, family, kind, **kw):
+    if kind == "stc":
+        kw.update(TIE)
+    return CellDef(name, lambda: stacked.build(name, kind=kind, **kw), INV, "Y = !A", "CORE", lab,
+                   family)
+
+
+_CELLS = [
+    CellDef("zs_tap", lambda: tap.build("zs_tap"), ("VDD", "VSS"), "", "CORE WELLTAP", 5, "tap",
             has_devices=False),
     CellDef("zs_fill_1", lambda: fill.build("zs_fill_1", 1), ("VDD", "VSS"), "", "CORE SPACER", 5,
-            tapless=True, has_devices=False),
-    CellDef("zs_rxinv_1", lambda: inverter.build("zs_rxinv_1", wn=0.74, wp=1.12),
-            ("A", "Y", "VDD", "VSS"), "Y = !A", "CORE", 2),
-]}
+            "fill", tapless=True, has_devices=False),
+    CellDef("zs_tiehi", lambda: tie.build("zs_tiehi", high=True, wn=TIE["tie_wn"], wp=TIE["tie_wp"]),
+            ("L_HI", "VDD", "VSS"), "L_HI = 1", "CORE TIEHIGH", 1, "tie"),
+    CellDef("zs_tielo", lambda: tie.build("zs_tielo", high=False, wn=TIE["tie_wn"], wp=TIE["tie_wp"]),
+            ("L_LO", "VDD", "VSS"), "L_LO = 0", "CORE TIELOW", 1, "tie"),
+    _inv("zs_rxinv_1", 2, "baseline", wn=0.35, wp=0.52),
+    _inv("zs_rxinv_2", 2, "baseline", wn=0.70, wp=1.04),
+    _inv("zs_txinv_1", 2, "baseline", wn=0.40, wp=0.58),
+    _inv("zs_txinv_2", 2, "baseline", wn=0.80, wp=1.16),
+    _inv("zs_txinv_4", 2, "baseline", wn=0.80, wp=1.16, fingers=2),
+    _stack("zs_rxstc_1", 3, "stc", "stc", wn=0.35, wp=0.52),
+    _stack("zs_rxstc_2", 3, "stc", "stc", wn=0.70, wp=1.04),
+    _stack("zs_txstc_2", 3, "stc", "stc", wn=0.80, wp=1.16),
+    _stack("zs_txstc_4", 3, "stc", "stc", wn=0.80, wp=1.16, units=2),
+    _stack("zs_rxlatch_1", 4, "latch", "latch", wn=0.35, wp=0.52),
+    _stack("zs_rxlatch_2", 4, "latch", "latch", wn=0.70, wp=1.04),
+    _stack("zs_txlatch_2", 4, "latch", "latch", wn=0.80, wp=1.16),
+    _stack("zs_txlatch_4", 4, "latch", "latch", wn=0.80, wp=1.16, units=2),
+]
+CELLS = {c.name: c for c in _CELLS}
 
 
 def get(name: str) -> CellDef:
@@ -33,4 +72,3 @@ def get(name: str) -> CellDef:
         return CELLS[name]
     except KeyError:
         raise KeyError(f"unknown cell {name!r}; zistack cells are: {', '.join(sorted(CELLS))}") from None
-

@@ -1,0 +1,9 @@
+* zs_txinv_4: baseline transmitter inverter x4, two fingers (thesis Fig. 2.2, Tx)
+* Hand-written reference schematic (zistack); sizes in reports/sizing.md.
+.SUBCKT zs_txinv_4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
+.ENDS

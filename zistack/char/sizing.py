@@ -1,0 +1,507 @@
+"""Sizing benches: schematic-level ngspice runs with the kit models behind the chosen sizes.
+
+    python -m zistack.char.sizing [--quick] [--workers N] [--out reports/sizing.md]
+
+Per cell: FO4 tpHL/tpLH and slews, input capacitance, standby current (A=0, A=1, gate leakage
+included), the latch / STC power-up preset (VDD ramps in 1 µs and 1 ns, A low and high), tie
+output levels unloaded and at 10 µA; the kit's sg13g2_inv_1 / tiehi / tielo beside them; a P/N
+ratio sweep and a stack-upsizing sweep. Corners: mos_tt 1.20 V 25 °C (all), mos_ss 1.08 V
+125 °C (delay, leakage, preset, ties), mos_ff 1.32 V −40 °C (preset). Decks, logs and
+results.json go to build/sizing/; the report to reports/sizing.md.
+`--quick` runs the reduced set of tests/test_sizing.py and writes no report.
+"""
+import argparse
+import copy
+import json
+import math
+import re
+import time
+from pathlib import Path
+
+from .. import BUILD, ROOT, kit
+from . import spice
+from .netlist import SCHEMATICS, Subckt, cell_cdl, to_ngspice
+
+BENCH = ROOT / "benches" / "sizing"
+RUN = BUILD / "sizing"
+REPORT = ROOT / "reports" / "sizing.md"
+CORNERS = {"tt": ("mos_tt", 25, 1.20), "ss": ("mos_ss", 125, 1.08), "ff": ("mos_ff", -40, 1.32)}
+KIT_INV, KIT_TIEHI, KIT_TIELO = "sg13g2_inv_1", "sg13g2_tiehi", "sg13g2_tielo"
+TIE_OUT = {"zs_tiehi": "L_HI", "zs_tielo": "L_LO", KIT_TIEHI: "L_HI", KIT_TIELO: "L_LO"}
+RAMPS = {"1us": 1e-6, "1ns": 1e-9}
+ILOAD = 10e-6
+
+# thesis (0.18 µm, seed-digest §2) W/L in µm
+THESIS = {"Rx N/P": (0.5, 0.685), "Tx N/P": (6.0, 8.22), "tie N/P (MnH=MnL / MpH=MpL)": (1.0, 1.37),
+          "Rx stack N2/P2": (0.5, 0.685), "Tx stack N2/P2": (6.0, 8.22)}
+THESIS_L = 0.18
+
+
+# ------------------------------------------------------------------------ cells and decks
+def family(cell: str) -> str:
+    if cell.startswith("sg13g2_"):
+        return "kit"
+    m = re.match(r"zs_(rx|tx)(inv|stc|latch)_(\d+)$", cell)
+    if m:
+        return m.group(1) + m.group(2)
+    return "tie" if cell in ("zs_tiehi", "zs_tielo") else "other"
+
+
+def drive(cell: str) -> int:
+    m = re.search(r"_(\d+)$", cell)
+    return int(m.group(1)) if m else 1
+
+
+def our_cells() -> list[str]:
+    """Every cell with devices in schematics/ (tap and fill have none)."""
+    return [p.stem for p in sorted(SCHEMATICS.glob("zs_*.cdl")) if cell_cdl(p.stem).devices]
+
+
+def kit_ports(name: str) -> list[str]:
+    text = (kit.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not m:
+        raise ValueError(f"the kit's sg13g2_stdcell.spice has no .subckt {name}")
+    return m.group(1).split()
+
+
+class Cell:
+    """A cell to simulate: ours (subckt text from the CDL) or the kit's (from the .include)."""
+
+    def __init__(self, name: str, sub: Subckt | None = None):
+        self.name = name
+        if name.startswith("sg13g2_"):
+            self.sub, self.ports, self.text = None, kit_ports(name), ""
+        else:
+            self.sub = sub or cell_cdl(name)
+            self.ports, self.text = self.sub.ports, to_ngspice(self.sub)
+
+    def inst(self, iname: str, **nets) -> str:
+        """X-instance with ports mapped by name (A=..., Y=..., VDD=..., VSS=...)."""
+        try:
+            return f"{iname} {' '.join(nets[p] for p in self.ports)} {self.name}"
+        except KeyError as e:
+            raise ValueError(f"{self.name}: no net given for port {e}") from None
+
+    def internal(self) -> list[str]:
+        return sorted(self.sub.nets() - set(self.sub.ports)) if self.sub else []
+
+    def pairs(self) -> list[tuple[str, str]]:
+        """(wanted-high, wanted-low) internal node pairs: VPk/VNk and THk/TLk."""
+        nets = set(self.internal())
+        out = []
+        for n in sorted(nets):
+            m = re.fullmatch(r"(VP|TH)(\d*)", n)
+            if m:
+                lo = ("VN" if m.group(1) == "VP" else "TL") + m.group(2)
+                if lo in nets:
+                    out.append((n, lo))
+        return out
+
+
+def header(cells: list[Cell], corner: str) -> str:
+    lib, temp, _ = CORNERS[corner]
+    lines = [f".lib cornerMOSlv.lib {lib}", ".include sg13g2_stdcell.spice", f".temp {temp}"]
+    seen = set()
+    for c in cells:
+        if c.text and c.name not in seen:
+            lines.append(c.text.rstrip())
+            seen.add(c.name)
+    return "\n".join(lines)
+
+
+def _tpl(name: str) -> str:
+    return (BENCH / name).read_text()
+
+
+def fo4_deck(c: Cell, corner: str) -> str:
+    v = CORNERS[corner][2]
+    t1, t2, tstop, te = 4e-9, 8e-9, 12e-9, 20e-12
+    loads = "\n".join(c.inst(f"Xl{i}", A="y", Y=f"n{i}", VDD="vdd", VSS="vss") for i in range(4))
+    return _tpl("fo4.cir.in").format(
+        cell=c.name, load=c.name, tedge="20 ps (0-100 %)", header=header([c], corner), vdd=v,
+        **{k: f"{x:.4g}" for k, x in dict(
+            t1=t1, t1e=t1 + te, t2=t2, t2e=t2 + te, tstop=tstop, vh=v / 2, v10=0.1 * v, v90=0.9 * v,
+            t1m=t1 - 0.1e-9, t2m=t2 - 0.1e-9, t1q=t1 + 3e-9, t2q=t2 + 3e-9, tendm=tstop - 0.1e-9).items()},
+        dut=c.inst("Xdut", A="a", Y="y", VDD="vdd", VSS="vss"), loads=loads)
+
+
+def nodesets(c: Cell, v: float, wrong: bool = False) -> str:
+    vals = {}
+    for n in c.internal():
+        k = re.match(r"[A-Z]+", n)
+        k = k.group(0) if k else ""
+        hi = {"VP": True, "VN": False, "TH": True, "TL": False, "XH": False, "XL": True}.get(k)
+        if hi is None:
+            continue
+        if wrong and k in ("VP", "VN"):
+            hi = not hi
+        vals[n] = v if hi else 0.0
+    if not vals:
+        return ""
+    return ".nodeset " + " ".join(f"v(xdut.{n.lower()})={x:g}" for n, x in vals.items())
+
+
+def leak_deck(c: Cell, corner: str, a: int, wrong: bool = False) -> str:
+    v = CORNERS[corner][2]
+    probes = "\n".join(f"let p_{n.lower()} = v(xdut.{n.lower()})\necho RESULT v_{n} $&p_{n.lower()}"
+                       for n in c.internal())
+    state = "latch nodeset to the WRONG state (Vp low, Vn high)" if wrong else "nodeset to the wanted state"
+    return _tpl("leak.cir.in").format(
+        cell=c.name, va=a * v, state=state, header=header([c], corner), vdd=v,
+        dut=c.inst("Xdut", A="a", Y="y", VDD="vdd", VSS="vss"), nodeset=nodesets(c, v, wrong),
+        probes=probes)
+
+
+def preset_deck(c: Cell, corner: str, ramp: str, a_high: bool) -> str:
+    v = CORNERS[corner][2]
+    tr = RAMPS[ramp]
+    tstop = tr + (200e-9 if tr > 10e-9 else 20e-9)
+    tstep = 1e-9 if tr > 10e-9 else 1e-12
+    lines = []
+    for i, (hi, lo) in enumerate(c.pairs()):
+        h, l = hi.lower(), lo.lower()
+        lines += [f"let m{i} = v(xdut.{h}) - v(xdut.{l})",
+                  f"meas tran dmin{i} min m{i} from=$&t06 to={tstop:g}",
+                  f"meas tran hi{i} find v(xdut.{h}) at={tstop:g}",
+                  f"meas tran lo{i} find v(xdut.{l}) at={tstop:g}",
+                  f"echo RESULT dmin{i} $&dmin{i} hi{i} $&hi{i} lo{i} $&lo{i}"]
+    return _tpl("preset.cir.in").format(
+        cell=c.name, vdd=v, tramp=f"{tr:g}", alabel="tied to VDD" if a_high else "at 0 V",
+        vh=v / 2, header=header([c], corner), va="Va a vdd 0" if a_high else "Va a 0 0",
+        dut=c.inst("Xdut", A="a", Y="y", VDD="vdd", VSS="vss"), tstep=f"{tstep:g}",
+        tstop=f"{tstop:g}", pairs="\n".join(lines))
+
+
+def recover_deck(c: Cell, corner: str, a_high: bool, tstop: float = 10e-3) -> str:
+    v = CORNERS[corner][2]
+    ic, lines = [], []
+    for i, (hi, lo) in enumerate(c.pairs()):
+        if not hi.startswith("VP"):
+            continue
+        h, l = hi.lower(), lo.lower()
+        ic += [f"v(xdut.{h})=0", f"v(xdut.{l})={v:g}"]
+        lines += [f"let m{i} = v(xdut.{h}) - v(xdut.{l})",
+                  f"meas tran trec{i} when m{i}=0 cross=1",
+                  f"meas tran hi{i} find v(xdut.{h}) at={tstop:g}",
+                  f"meas tran lo{i} find v(xdut.{l}) at={tstop:g}",
+                  f"echo RESULT trec{i} $&trec{i} hi{i} $&hi{i} lo{i} $&lo{i}"]
+    return _tpl("recover.cir.in").format(
+        cell=c.name, vdd=v, alabel="tied to VDD" if a_high else "at 0 V", header=header([c], corner),
+        va="Va a vdd 0" if a_high else "Va a 0 0", dut=c.inst("Xdut", A="a", Y="y", VDD="vdd", VSS="vss"),
+        ic=" ".join(ic), tstep=f"{tstop / 1e4:g}", tstop=f"{tstop:g}", pairs="\n".join(lines))
+
+
+def tie_deck(c: Cell, corner: str) -> str:
+    v = CORNERS[corner][2]
+    out = TIE_OUT[c.name]
+    hi = out == "L_HI"
+    return _tpl("tie.cir.in").format(
+        cell=c.name, iload=f"{ILOAD:g}", direction="out of L_HI to VSS" if hi else "into L_LO from VDD",
+        header=header([c], corner), vdd=v, dut=c.inst("Xdut", **{out: "o"}, VDD="vdd", VSS="vss"),
+        load="Iload o 0 DC 0" if hi else "Iload vdd o DC 0")
+
+
+def scaled(name: str, new: str, factor: dict) -> Cell:
+    """A copy of our cell `name` renamed `new`, each device W times factor[device] (default 1)."""
+    sub = copy.deepcopy(cell_cdl(name))
+    sub.name = new
+    for d in sub.devices:
+        d.params["w"] *= factor.get(d.name, 1.0)
+    return Cell(new, sub)
+
+
+# ------------------------------------------------------------------------------ the plan
+def plan(quick: bool = False) -> dict:
+    """{deck name: (kind, meta, deck text)}"""
+    P = {}
+
+    def add(kind, meta, text):
+        name = "_".join([kind] + [str(meta[k]) for k in sorted(meta)])
+        P[name] = (kind, meta, text)
+
+    if quick:
+        ay = ["zs_rxinv_1", "zs_rxstc_1", "zs_rxlatch_1", KIT_INV]
+        ties, latches, corners, ramps = ["zs_tiehi", "zs_tielo"], ["zs_rxlatch_1", "zs_rxstc_1"], ["tt"], list(RAMPS)
+    else:
+        ay = [n for n in our_cells() if family(n) not in ("tie", "other")] + [KIT_INV]
+        ties = [n for n in our_cells() if family(n) == "tie"] + [KIT_TIEHI, KIT_TIELO]
+        latches = [n for n in ay if family(n) in ("rxlatch", "txlatch", "rxstc", "txstc")]
+        corners, ramps = ["tt", "ss"], list(RAMPS)
+    cells = {n: Cell(n) for n in set(ay) | set(ties)}
+    for n in ay:
+        for cr in corners:
+            add("fo4", {"cell": n, "corner": cr}, fo4_deck(cells[n], cr))
+            for a in (0, 1):
+                add("leak", {"cell": n, "corner": cr, "a": a}, leak_deck(cells[n], cr, a))
+        if "latch" in family(n) and (not quick or n == "zs_rxlatch_1"):
+            for cr in corners + ([] if quick else ["ff"]):
+                for a in (0, 1):
+                    add("recover", {"cell": n, "corner": cr, "a": a}, recover_deck(cells[n], cr, bool(a)))
+            add("wrongop", {"cell": n, "corner": "tt", "a": 0}, leak_deck(cells[n], "tt", 0, wrong=True))
+    for n in latches:
+        for cr in corners + ([] if quick else ["ff"]):
+            for r in ramps:
+                for a in (0, 1):
+                    add("preset", {"cell": n, "corner": cr, "ramp": r, "a": a},
+                        preset_deck(cells[n], cr, r, bool(a)))
+    for n in ties:
+        for cr in corners:
+            add("tie", {"cell": n, "corner": cr}, tie_deck(cells[n], cr))
+    if not quick:
+        base = cell_cdl("zs_rxinv_1")
+        wn = next(d for d in base.devices if d.polarity == "n").params["w"]
+        wp = next(d for d in base.devices if d.polarity == "p").params["w"]
+        for r in (1.0, 1.25, 1.5, 1.75, 2.0, 2.5):
+            k = f"{r:.2f}".replace(".", "p")
+            c = scaled("zs_rxinv_1", f"beta_{k}", {d.name: r * wn / wp for d in base.devices
+                                                   if d.polarity == "p"})
+            add("beta", {"ratio": k, "corner": "tt"}, fo4_deck(c, "tt"))
+        for src in ("zs_rxlatch_1", "zs_rxstc_1"):
+            sub = cell_cdl(src)
+            for k in (1.5, 2.0, 3.0):
+                kk = f"{k:.1f}".replace(".", "p")
+                stack = {d.name: k for d in sub.devices if re.fullmatch(r"M[NP][12]\d*", d.name)}
+                c = scaled(src, f"up_{src}_{kk}", stack)
+                add("stackup", {"cell": src, "k": kk, "corner": "tt"}, fo4_deck(c, "tt"))
+    return P
+
+
+def run(quick: bool = False, workers: int | None = None, run_dir: Path = RUN) -> dict:
+    P = plan(quick)
+    t0 = time.monotonic()
+    res = spice.run_many({n: t for n, (_, _, t) in P.items()}, run_dir, workers)
+    out = [{"deck": n, "kind": P[n][0], **P[n][1], **res[n]} for n in P]
+    data = {"ngspice": spice.version(), "quick": quick, "seconds": round(time.monotonic() - t0, 1),
+            "corners": CORNERS, "runs": out}
+    (Path(run_dir) / ("results_quick.json" if quick else "results.json")).write_text(
+        json.dumps(data, indent=1, default=str))
+    return data
+
+
+def select(data, kind, **kw) -> list[dict]:
+    return [r for r in data["runs"] if r["kind"] == kind and all(r.get(k) == v for k, v in kw.items())]
+
+
+def one(data, kind, **kw) -> dict:
+    r = select(data, kind, **kw)
+    if len(r) != 1:
+        raise KeyError(f"{len(r)} runs of {kind} {kw}")
+    return r[0]
+
+
+# ------------------------------------------------------------------------------ the report
+def _ps(x):
+    return "–" if x is None or math.isnan(x) else f"{x * 1e12:.1f}"
+
+
+def _fmt_i(x):
+    if x is None or math.isnan(x):
+        return "–"
+    a = abs(x)
+    for unit, s in (("nA", 1e-9), ("pA", 1e-12), ("fA", 1e-15)):
+        if a >= s or unit == "fA":
+            return f"{x / s:.3g} {unit}"
+
+
+def _fmt_p(x):
+    if x is None or math.isnan(x):
+        return "–"
+    for unit, s in (("µW", 1e-6), ("nW", 1e-9), ("pW", 1e-12)):
+        if abs(x) >= s or unit == "pW":
+            return f"{x / s:.3g} {unit}"
+
+
+def cin(r, v):
+    return (-r["qr"] / v, r["qf"] / v)
+
+
+def sizes_table() -> list[str]:
+    def dev(cell, pat):
+        sub = cell_cdl(cell)
+        d = [x for x in sub.devices if re.fullmatch(pat, x.name)]
+        return d[0].params["w"] * 1e6 if d else math.nan, d[0].params["l"] * 1e6 if d else math.nan
+
+    rows = [("Rx N/P", [("zs_rxinv_1", "MN0", "MP0"), ("zs_rxinv_2", "MN0", "MP0")]),
+            ("Tx N/P", [("zs_txinv_1", "MN0", "MP0"), ("zs_txinv_2", "MN0", "MP0"),
+                        ("zs_txinv_4", "MN[01]", "MP[01]")]),
+            ("tie N/P (MnH=MnL / MpH=MpL)", [("zs_tiehi", "MNH", "MPH"), ("zs_rxstc_1", "MNL", "MPL")]),
+            ("Rx stack N2/P2", [("zs_rxstc_1", "MN2", "MP2"), ("zs_rxlatch_1", "MN2", "MP2"),
+                                ("zs_rxlatch_2", "MN2", "MP2")]),
+            ("Tx stack N2/P2", [("zs_txstc_2", "MN2", "MP2"), ("zs_txlatch_2", "MN2", "MP2")])]
+    s = 0.13 / THESIS_L
+    out = ["| device | thesis 0.18 µm W N / P (L 0.18) | thesis × 0.13/0.18 | ours (L 0.13 µm), per cell | P/N |",
+           "|---|---|---|---|---|"]
+    for role, cells in rows:
+        tn, tp = THESIS[role]
+        ours, pn = [], set()
+        for cell, n, p in cells:
+            if not (SCHEMATICS / f"{cell}.cdl").is_file():
+                continue
+            (wn, ln), (wp, _) = dev(cell, n), dev(cell, p)
+            mult = len([x for x in cell_cdl(cell).devices if re.fullmatch(n, x.name)])
+            ours.append(f"{cell} {wn:.3g} / {wp:.3g}" + (f" (×{mult} fingers)" if mult > 1 else ""))
+            pn.add(f"{wp / wn:.2f}")
+        out.append(f"| {role} | {tn:g} / {tp:g} | {tn * s:.2f} / {tp * s:.2f} | {'; '.join(ours)} | "
+                   f"{', '.join(sorted(pn))} (thesis {tp / tn:.2f}) |")
+    out.append(f"| kit sg13g2_inv_1 | – | – | 0.74 / 1.12 | 1.51 |")
+    return out
+
+
+def report(data: dict, cmd: str = "make sizing") -> str:
+    tt = CORNERS["tt"]
+    L = ["# Sizing: schematic-level ngspice runs behind the chosen sizes", "",
+         f"Generated by `python -m zistack.char.sizing` (run as `{cmd}`) — do not edit by hand.",
+         f"ngspice {data['ngspice']}, kit models `cornerMOSlv.lib` (PSP 103 OSDI), {len(data['runs'])} decks "
+         f"in {data['seconds']} s wall (parallel). Decks and logs: `build/sizing/`, templates: `benches/sizing/`.",
+         "Cells: `schematics/*.cdl` converted by `zistack.char.netlist` into X-instances of the kit's "
+         "`sg13_lv_nmos`/`sg13_lv_pmos` subckts (junction areas computed by the model, as=0); kit cells "
+         "from `sg13g2_stdcell.spice` (with their as/ad). Schematic level: no wiring parasitics.", "",
+         "| corner | models | T | VDD |", "|---|---|---|---|"]
+    for k, (lib, t, v) in CORNERS.items():
+        L.append(f"| {k} | {lib} | {t} °C | {v:.2f} V |")
+    L += ["", "## Sizes: thesis (0.18 µm) and ours", ""] + sizes_table()
+    L += ["", "The thesis' sizes scaled by 0.13/0.18 are for reference only: our Tx is a standard-cell "
+          "driver (x1/x2/x4), not the thesis' 6/8.22 µm pad-side device; stacks keep the input sizes "
+          "as in the thesis (Tables 2.6/2.7)."]
+
+    ay = sorted({r["cell"] for r in select(data, "fo4")}, key=lambda n: (family(n), drive(n), n))
+    for cr in ("tt", "ss"):
+        if not select(data, "fo4", corner=cr):
+            continue
+        lib, t, v = CORNERS[cr]
+        kinv = one(data, "fo4", cell=KIT_INV, corner=cr)
+        kd = (kinv["tphl"] + kinv["tplh"]) / 2
+        L += ["", f"## Drive: FO4 delay and input capacitance ({lib}, {t} °C, {v:.2f} V)", "",
+              "Ideal 20 ps input edge; load = 4 copies of the same cell; 50 % delays; slews 10–90 %; "
+              "C_in = input charge over one edge / VDD (Miller included), rise / fall edge.", "",
+              "| cell | tpHL ps | tpLH ps | mean ps | ÷ kit inv_1 | ÷ our baseline same drive | tf ps | tr ps "
+              "| C_in fF (rise/fall) | Y high / low V |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for n in ay:
+            r = one(data, "fo4", cell=n, corner=cr)
+            d = (r["tphl"] + r["tplh"]) / 2
+            fam = family(n)
+            base = f"zs_{fam[:2]}inv_{drive(n)}" if fam.endswith(("stc", "latch")) else None
+            rb = select(data, "fo4", cell=base, corner=cr) if base else []
+            rel = f"{d / ((rb[0]['tphl'] + rb[0]['tplh']) / 2):.2f}" if rb else "–"
+            ci = cin(r, v)
+            L.append(f"| {n} | {_ps(r['tphl'])} | {_ps(r['tplh'])} | {_ps(d)} | {d / kd:.2f} | {rel} | "
+                     f"{_ps(r['tf'])} | {_ps(r['tr'])} | {ci[0] * 1e15:.2f} / {ci[1] * 1e15:.2f} | "
+                     f"{r['yh0']:.3f} / {r['yl']:.3f} |")
+
+    for cr in ("tt", "ss"):
+        if not select(data, "leak", corner=cr):
+            continue
+        lib, t, v = CORNERS[cr]
+        L += ["", f"## Standby current ({lib}, {t} °C, {v:.2f} V)", "",
+              "Operating point of an isolated copy. I_VDD from the supply; I_A into the input pin (gate "
+              "leakage of the input devices, negative = out of the pin); P = VDD·I_VDD + V_A·I_A, the "
+              "total the kit's Liberty leakage_power also counts. Internal nodes: nodeset to the wanted "
+              "state; the solved values are listed.", "",
+              "| cell | I_VDD A=0 | I_VDD A=1 | I_A A=0 | I_A A=1 | P A=0 | P A=1 | internal nodes (A=0) V |",
+              "|---|---|---|---|---|---|---|---|"]
+        for n in ay:
+            r0 = one(data, "leak", cell=n, corner=cr, a=0)
+            r1 = one(data, "leak", cell=n, corner=cr, a=1)
+            p0, p1 = v * r0["ivdd"], v * r1["ivdd"] + v * r1["iin"]
+            nodes = ", ".join(f"{k[2:]} {x:.3f}" for k, x in r0.items() if k.startswith("v_"))
+            L.append(f"| {n} | {_fmt_i(r0['ivdd'])} | {_fmt_i(r1['ivdd'])} | {_fmt_i(r0['iin'])} | "
+                     f"{_fmt_i(r1['iin'])} | {_fmt_p(p0)} | {_fmt_p(p1)} | {nodes or '–'} |")
+    rec = select(data, "recover")
+    if rec:
+        L += ["", "### Recovery from the wrong latch state", "",
+              "VDD already up; the pairs Vp/Vn start reversed (Vp = 0, Vn = VDD), i.e. the latch has been "
+              "flipped (e.g. by noise). Both stack devices are then off and only leakage pulls Vp up "
+              "(through the header) and Vn down (through the footer); t_rec is when Vp − Vn crosses 0. "
+              "No DC solution with the wrong state exists in these runs: an operating point started from "
+              "it (nodeset) converges to the wanted state (table below). Transient to 10 ms.", "",
+              "| cell | corner | A | t_rec (first pair) | final Vp / Vn V | final Y V |", "|---|---|---|---|---|---|"]
+        for r in sorted(rec, key=lambda r: (r["cell"], r["corner"], r["a"])):
+            i0 = min(int(k[4:]) for k in r if k.startswith("trec"))
+            t = r[f"trec{i0}"]
+            ts = "> 10 ms" if math.isnan(t) else (f"{t * 1e6:.3g} µs" if t < 1e-3 else f"{t * 1e3:.3g} ms")
+            L.append(f"| {r['cell']} | {r['corner']} | {'high' if r['a'] else 'low'} | {ts} | "
+                     f"{r[f'hi{i0}']:.3f} / {r[f'lo{i0}']:.3f} | {r['yf']:.3f} |")
+
+    wop = select(data, "wrongop")
+    if wop:
+        L += ["", "Operating point (tt, A = 0) with `.nodeset` Vp = 0, Vn = VDD:", "",
+              "| cell | solved internal nodes V | Y V |", "|---|---|---|"]
+        for r in wop:
+            nodes = ", ".join(f"{k[2:]} {x:.3f}" for k, x in r.items() if k.startswith("v_"))
+            L.append(f"| {r['cell']} | {nodes} | {r['y']:.3f} |")
+
+    pre = select(data, "preset")
+    if pre:
+        L += ["", "## Power-up preset of the latch and STC cells", "",
+              "VDD ramps 0 → VDD in 1 µs or 1 ns; A held at 0 V (\"low\") or tied to VDD (\"high\"); Y "
+              "drives one kit inv_1. Final values 200 ns (1 µs ramp) or 20 ns (1 ns ramp) after the ramp "
+              "ends. Margin = min over time, after VDD passes VDD/2, of V(wanted high) − V(wanted low) "
+              "(Vp−Vn; TH−TL for the STC tie nodes); negative would mean the wrong state was touched.", "",
+              "| cell | corner | ramp | A | pair | final high V | final low V | min margin V | final Y V |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for r in sorted(pre, key=lambda r: (family(r["cell"]), r["cell"], r["corner"], r["ramp"], r["a"])):
+            c = Cell(r["cell"]) if not r["cell"].startswith("up_") else None
+            for i, (hi, lo) in enumerate(c.pairs()):
+                L.append(f"| {r['cell']} | {r['corner']} | {r['ramp']} | {'high' if r['a'] else 'low'} | "
+                         f"{hi}/{lo} | {r[f'hi{i}']:.3f} | {r[f'lo{i}']:.3f} | {r[f'dmin{i}']:.3f} | "
+                         f"{r['yf']:.3f} |")
+
+    ties = select(data, "tie")
+    if ties:
+        L += ["", f"## Tie outputs (unloaded and at {ILOAD * 1e6:g} µA)", "",
+              "10 µA drawn out of L_HI to VSS (tie-high) or pushed into L_LO from VDD (tie-low).", "",
+              "| cell | corner | V unloaded | V at 10 µA | drop at 10 µA, % of VDD | I_VDD unloaded |",
+              "|---|---|---|---|---|---|"]
+        for r in sorted(ties, key=lambda r: (r["corner"], r["cell"])):
+            v = CORNERS[r["corner"]][2]
+            hi = TIE_OUT[r["cell"]] == "L_HI"
+            drop = (v - r["v1"]) if hi else r["v1"]
+            L.append(f"| {r['cell']} | {r['corner']} | {r['v0']:.4f} | {r['v1']:.4f} | "
+                     f"{100 * drop / v:.1f} % | {_fmt_i(r['ivdd'])} |")
+
+    beta = select(data, "beta")
+    if beta:
+        L += ["", "## P/N ratio sweep (zs_rxinv_1 NMOS width fixed, tt)", "",
+              "| Wp/Wn | tpHL ps | tpLH ps | mean ps | tpLH/tpHL | C_in rise fF |", "|---|---|---|---|---|---|"]
+        for r in sorted(beta, key=lambda r: r["ratio"]):
+            v = CORNERS["tt"][2]
+            L.append(f"| {r['ratio'].replace('p', '.')} | {_ps(r['tphl'])} | {_ps(r['tplh'])} | "
+                     f"{_ps((r['tphl'] + r['tplh']) / 2)} | {r['tplh'] / r['tphl']:.2f} | "
+                     f"{cin(r, v)[0] * 1e15:.2f} |")
+    up = select(data, "stackup")
+    if up:
+        L += ["", "## Stack upsizing (all four stack devices × k, tie devices unchanged, tt)", "",
+              "What it would cost to win back the baseline's speed (the thesis did not upsize: fmax halved). "
+              "FO4 load is 4 copies of the upsized cell itself.", "",
+              "| cell | k | tpHL ps | tpLH ps | mean ps | ÷ zs_rxinv_1 | C_in rise fF |", "|---|---|---|---|---|---|---|"]
+        b = one(data, "fo4", cell="zs_rxinv_1", corner="tt")
+        bd = (b["tphl"] + b["tplh"]) / 2
+        v = CORNERS["tt"][2]
+        for src in sorted({r["cell"] for r in up}):
+            r1 = one(data, "fo4", cell=src, corner="tt")
+            rows = [("1.0", r1)] + sorted(((r["k"].replace("p", "."), r) for r in up if r["cell"] == src))
+            for k, r in rows:
+                d = (r["tphl"] + r["tplh"]) / 2
+                L.append(f"| {src} | {k} | {_ps(r['tphl'])} | {_ps(r['tplh'])} | {_ps(d)} | {d / bd:.2f} | "
+                         f"{cin(r, v)[0] * 1e15:.2f} |")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--quick", action="store_true", help="reduced set (tests), no report")
+    ap.add_argument("--workers", type=int)
+    ap.add_argument("--out", type=Path, default=REPORT)
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    data = run(a.quick, a.workers)
+    if not a.quick:
+        a.out.write_text(report(data))
+        print(f"wrote {a.out.relative_to(ROOT) if a.out.is_relative_to(ROOT) else a.out}")
+    print(f"[time] sizing: {time.monotonic() - t0:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

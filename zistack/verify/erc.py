@@ -1,0 +1,311 @@
+"""Cell-level electrical rule check (ERC) on the kit-extracted netlist and on the layout.
+
+    res = run_erc(Path("x.gds"), "zs_tiehi")           # -> ErcResult(passed, reasons, notes, ...)
+    passed, detail = check_erc("zs_tiehi")             # for zistack.verify.check / the summary
+
+Rules
+  E1  no MOS gate is connected straight to a supply: a gate net equal to VDD or VSS fails
+      (the thesis' Rx-CC1/Tx-CC1 weakness; stack gates must come from a tie circuit or the latch).
+  E2  every NMOS bulk is on VSS and every PMOS bulk on VDD, read from the netlist extracted by
+      the kit LVS deck (run_lvs.py).  Without a tap the deck names the bulk after no port: it
+      writes an anonymous net (`\\$1`), so a missing tap shows up here too.
+  E3  a real, wired tap in the layout: p+ Activ (Activ inside pSD, outside NWell, not under
+      GatPoly) with a Cont on the Metal1 net labelled VSS, and in every NWell island that holds a
+      PMOS gate an n+ tap (Activ inside NWell, no pSD, no nSD_block, not under GatPoly) with a
+      Cont on the Metal1 net labelled VDD.  A cell that holds no NWell but has devices needs
+      only the p+ tap.
+  Tapless cells (zistack.cells CELLS[name].tapless) are exempt from E3 by rule: they must
+  stand between tap cells, which the abutment array checks.  For them E2 also accepts a bulk
+  net that touches nothing but bulk terminals of devices of the same polarity (the substrate
+  or the well, tied by the neighbouring tap cell); it is reported as a note.
+
+The extracted netlist is build/lvs/CELL/CELL_extracted.cir when it is newer than the GDS,
+otherwise a fresh kit LVS run in build/erc/CELL/ (its pass/fail is not the ERC's business).
+
+CLI: python -m zistack.verify.erc CELL [--gds GDS] [--tapless]   (exit 0 pass, 1 fail, 2 error)
+"""
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import BUILD, ROOT
+from ..rules import R
+from . import VerifyError
+
+SUPPLIES = ("VDD", "VSS")
+BULK_RAIL = {"n": "VSS", "p": "VDD"}
+
+
+@dataclass
+class ErcResult:
+    passed: bool
+    reasons: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+    extracted: Path | None = None
+    devices: int = 0
+
+    def detail(self) -> str:
+        if not self.passed:
+            return "; ".join(self.reasons)
+        what = f"{self.devices} devices: no gate on a rail, bulks on their rails, taps wired"
+        if self.devices == 0:
+            what = "no devices" + ("" if self.notes else ", taps wired")
+        return "; ".join([what] + self.notes)
+
+
+# ----------------------------------------------------------------------------- netlist part
+def _polarity(model: str) -> str | None:
+    m = model.upper()
+    if "PMOS" in m:
+        return "p"
+    if "NMOS" in m:
+        return "n"
+    return None
+
+
+def read_netlist(src) -> db.Netlist:
+    """A klayout.db.Netlist from a SPICE file path or from SPICE text."""
+    nl = db.Netlist()
+    if isinstance(src, Path) or (isinstance(src, str) and "\n" not in src and Path(src).is_file()):
+        nl.read(str(src), db.NetlistSpiceReader())
+        return nl
+    import tempfile
+    with tempfile.NamedTemporaryFile("w", suffix=".cir", dir="/tmp", delete=False) as f:
+        f.write(src)
+        name = f.name
+    try:
+        nl.read(name, db.NetlistSpiceReader())
+    finally:
+        Path(name).unlink()
+    return nl
+
+
+def netlist_rules(src, cell: str, tapless: bool = False):
+    """E1 and E2 on an extracted-style netlist (path or text). Returns (reasons, notes, n_devices)."""
+    nl = read_netlist(src)
+    circ = nl.circuit_by_name(cell) or nl.circuit_by_name(cell.upper())
+    if circ is None:
+        names = [c.name for c in nl.each_circuit()]
+        raise VerifyError(f"extracted netlist has no circuit {cell} (has {names})")
+    reasons, notes = [], []
+    nets = {}
+    for net in circ.each_net():
+        nets.setdefault(net.expanded_name().upper(), net)
+    devs = list(circ.each_device())
+
+    # terminal use of every net: (device, terminal name, polarity)
+    use = {}
+    for d in devs:
+        pol = _polarity(d.device_class().name)
+        for t in d.device_class().terminal_definitions():
+            n = d.net_for_terminal(t.id())
+            if n is not None:
+                use.setdefault(n.expanded_name().upper(), []).append((d, t.name.upper(), pol))
+    ports = {p.name().upper() for p in circ.each_pin()} | {
+        circ.net_for_pin(p).expanded_name().upper() for p in circ.each_pin()
+        if circ.net_for_pin(p) is not None}
+
+    def label(d):
+        dc = d.device_class()
+        w = next((d.parameter(p.id()) for p in dc.parameter_definitions() if p.name == "W"), None)
+        term = {t.name.upper(): (d.net_for_terminal(t.id()).expanded_name()
+                                 if d.net_for_terminal(t.id()) else "-")
+                for t in dc.terminal_definitions()}
+        ws = f" W={w:g}u" if w is not None else ""
+        return f"{dc.name.lower()} {d.expanded_name()}{ws} (D/S {term.get('D')}/{term.get('S')})"
+
+    if devs:
+        for s in SUPPLIES:
+            if s not in nets:
+                reasons.append(f"E2: the extracted netlist has no net {s}")
+    for d in devs:
+        pol = _polarity(d.device_class().name)
+        if pol is None:
+            continue
+        term = {t.name.upper(): d.net_for_terminal(t.id()) for t in d.device_class().terminal_definitions()}
+        g = term.get("G")
+        if g is not None and g.expanded_name().upper() in SUPPLIES:
+            reasons.append(f"E1: gate of {label(d)} is wired straight to {g.expanded_name().upper()}")
+        b = term.get("B")
+        bname = b.expanded_name().upper() if b is not None else "-"
+        want = BULK_RAIL[pol]
+        if bname == want:
+            continue
+        only_bulk = bname not in ports and all(
+            tn == "B" and p == pol for _, tn, p in use.get(bname, []))
+        if tapless and only_bulk:
+            notes.append(f"tapless: bulk of {label(d)} is the floating {'substrate' if pol == 'n' else 'well'}"
+                         f" net {bname}, tied by the neighbouring tap cell")
+        else:
+            why = ("a net not tied to any rail in the cell: no wired tap"
+                   if only_bulk else "a signal or the wrong rail")
+            reasons.append(f"E2: bulk of {label(d)} is {bname}, not {want} ({why})")
+    return reasons, list(dict.fromkeys(notes)), len(devs)
+
+
+# ------------------------------------------------------------------------------ layout part
+def tap_rules(gds: Path, cell: str):
+    """E3 on the layout. Returns (reasons, info dict)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise VerifyError(f"{gds} has no cell {cell}")
+
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+
+    def region(name):
+        return l2n.make_layer(ly.layer(*R.layer(name)), name)
+
+    activ, gat, psd, nw = region("Activ"), region("GatPoly"), region("pSD"), region("NWell")
+    nsdb = region("nSD_block")
+    ptap = ((activ & psd) - nw) - gat
+    ntap = ((activ & nw) - psd - nsdb) - gat
+    pgate = (gat & activ) & nw
+    ngate = (gat & activ) - nw
+    nw = nw.merged()
+    L = {}
+    for name in ("Cont", "Metal1", "Via1", "Metal2"):
+        L[name] = region(name)
+    L["ptap"], L["ntap"] = ptap, ntap
+    l2n.register(ptap, "ptap")
+    l2n.register(ntap, "ntap")
+    t1 = l2n.make_text_layer(ly.layer(*R.layer("Metal1_text")), "Metal1_text")
+    t2 = l2n.make_text_layer(ly.layer(*R.layer("Metal2_text")), "Metal2_text")
+    for k in L:
+        l2n.connect(L[k])
+    for a, b in (("ptap", "Cont"), ("ntap", "Cont"), ("Cont", "Metal1"),
+                 ("Metal1", "Via1"), ("Via1", "Metal2")):
+        l2n.connect(L[a], L[b])
+    l2n.connect(L["Metal1"], t1)
+    l2n.connect(L["Metal2"], t2)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(cell) or l2n.netlist().top_circuit_iter().__next__()
+
+    tap_on = {"VSS": db.Region(), "VDD": db.Region()}
+    stray = []
+    for net in circ.each_net():
+        labels = {t.string for tl in (t1, t2) for t in l2n.shapes_of_net(net, tl, True).each()}
+        pt = l2n.shapes_of_net(net, L["ptap"], True)
+        nt = l2n.shapes_of_net(net, L["ntap"], True)
+        cont = l2n.shapes_of_net(net, L["Cont"], True)
+        for kind, reg, rail in (("p+", pt, "VSS"), ("n+", nt, "VDD")):
+            if reg.is_empty():
+                continue
+            # a tap counts only where a contact lands on it
+            contacted = reg.interacting(cont & reg) if not cont.is_empty() else db.Region()
+            if rail in labels:
+                tap_on[rail] += contacted
+            elif not contacted.is_empty():
+                stray.append(f"{kind} tap at {reg.bbox()} is wired to "
+                             f"{', '.join(sorted(labels)) or 'an unlabelled net'}, not {rail}")
+
+    reasons = []
+    has_dev = not (pgate.is_empty() and ngate.is_empty())
+    if ptap.is_empty():
+        reasons.append("E3: no p+ substrate tap (Activ in pSD outside NWell)")
+    elif tap_on["VSS"].is_empty():
+        reasons.append("E3: no p+ substrate tap has a Cont on the Metal1 net labelled VSS")
+    islands = list(nw.each())
+    if not islands and not has_dev:
+        reasons.append("E3: no NWell, so no n+ well tap")
+    for poly in islands:
+        isl = db.Region(poly)
+        if not has_dev or not (pgate & isl).is_empty():
+            if (ntap & isl).is_empty():
+                reasons.append(f"E3: NWell {poly.bbox()} holds no n+ well tap")
+            elif (tap_on["VDD"] & isl).is_empty():
+                reasons.append(f"E3: the n+ tap in NWell {poly.bbox()} has no Cont on the "
+                               "Metal1 net labelled VDD")
+    if not pgate.is_empty() and not islands:
+        reasons.append("E3: PMOS gates outside any NWell")
+    reasons += [f"E3: {s}" for s in stray]
+    info = {"ptap_um2": ptap.area() * ly.dbu ** 2, "ntap_um2": ntap.area() * ly.dbu ** 2,
+            "nwell_islands": len(islands)}
+    return reasons, info
+
+
+# ------------------------------------------------------------------------------ the check
+def extract(gds: Path, cell: str, run_dir: Path, cdl: Path | None = None) -> Path:
+    """Run the kit LVS only for its extracted netlist; return <run_dir>/<stem>_extracted.cir."""
+    from .lvs import run_lvs
+    cdl = cdl or ROOT / "schematics" / f"{cell}.cdl"
+    if not cdl.is_file():
+        raise VerifyError(f"no schematic {cdl} (the kit LVS needs one to run)")
+    try:
+        return run_lvs(gds, cell, cdl, run_dir).extracted
+    except VerifyError:
+        ex = Path(run_dir) / f"{Path(gds).stem}_extracted.cir"
+        if ex.is_file():          # verdict unreadable, but the extraction was written
+            return ex
+        raise
+
+
+def run_erc(gds: Path, cell: str, tapless: bool = False, has_devices: bool = True,
+            extracted: Path | None = None, run_dir: Path | None = None,
+            cdl: Path | None = None) -> ErcResult:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise VerifyError(f"GDS not found: {gds}")
+    res = ErcResult(passed=True)
+    if has_devices:
+        if extracted is None:
+            extracted = extract(gds, cell, Path(run_dir or BUILD / "erc" / cell), cdl)
+        res.extracted = Path(extracted)
+        r, n, res.devices = netlist_rules(res.extracted, cell, tapless)
+        res.reasons += r
+        res.notes += n
+    if tapless:
+        res.notes.append("tapless: E3 tap check waived, the cell must stand between tap cells")
+    else:
+        r, _ = tap_rules(gds, cell)
+        res.reasons += r
+    res.passed = not res.reasons
+    return res
+
+
+def _fresh_extraction(cell: str, gds: Path) -> Path | None:
+    ex = BUILD / "lvs" / cell / f"{cell}_extracted.cir"
+    if ex.is_file() and ex.stat().st_mtime >= gds.stat().st_mtime:
+        return ex
+    return None
+
+
+def check_erc(cell: str):
+    """(passed, detail) for zistack.verify.check: the catalogue cell's build/gds/CELL.gds."""
+    from ..cells import get
+    cd = get(cell)
+    gds = BUILD / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        raise VerifyError(f"{gds} is missing; run `make layout` first")
+    ex = _fresh_extraction(cell, gds) if cd.has_devices else None
+    r = run_erc(gds, cell, tapless=cd.tapless, has_devices=cd.has_devices, extracted=ex)
+    return r.passed, r.detail()
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="cell ERC: gates off the rails, bulks on rails, taps wired")
+    ap.add_argument("cell")
+    ap.add_argument("--gds", type=Path, help="layout (default build/gds/CELL.gds, catalogue flags)")
+    ap.add_argument("--tapless", action="store_true", help="with --gds: waive the tap check")
+    ap.add_argument("--extracted", type=Path, help="use this extracted netlist instead of running LVS")
+    a = ap.parse_args(argv)
+    try:
+        if a.gds is None and a.extracted is None:
+            passed, detail = check_erc(a.cell)
+        else:
+            gds = a.gds or BUILD / "gds" / f"{a.cell}.gds"
+            r = run_erc(gds, a.cell, tapless=a.tapless, extracted=a.extracted)
+            passed, detail = r.passed, r.detail()
+    except (KeyError, VerifyError) as e:
+        print(f"{a.cell}: ERC ERROR: {e.args[0] if e.args else e}", file=sys.stderr)
+        return 2
+    print(f"ERC  {a.cell:14s} {'PASS' if passed else 'FAIL'}  {detail}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

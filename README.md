@@ -26,13 +26,24 @@ products go to `build/` (git-ignored). CI (`.ci/run`) runs `make test`.
 | `schematics/` | hand-written reference CDL, one `.SUBCKT` per cell, same name as the GDS top cell |
 | `tests/` | pytest: rule table against the kit decks, template against the kit, cells, damage tests |
 
-## Cells so far
+## Cells
 
-| cell | what | width |
+All on the kit's 3.78 µm row and 0.48 µm site, Metal1 rails and pins, sg13_lv_* devices at
+L = 0.13 µm. Sizes and their reasons: `reports/sizing.md`; areas: `reports/area.md`.
+
+| lab | cells | what (thesis figure) |
 |---|---|---|
-| `zs_tap` | well and substrate tap (CORE WELLTAP) | 0.96 µm |
-| `zs_fill_1` | one-site filler without taps (CORE SPACER), stands between tap cells | 0.48 µm |
-| `zs_rxinv_1` | baseline receiver inverter x1 (N 0.74 / P 1.12 µm, L 0.13 µm) | 1.44 µm |
+| 1 | `zs_tiehi`, `zs_tielo` | tie cells with the diode-connected start-up device (Fig. 2.6) |
+| 2 | `zs_rxinv_1/2`, `zs_txinv_1/2/4` | baseline receiver and transmitter inverters (Fig. 2.2) |
+| 3 | `zs_rxstc_1/2`, `zs_txstc_2/4` | header PMOS / footer NMOS stack gated by in-cell tie circuits (Figs. 2.6, 2.10) |
+| 4 | `zs_rxlatch_1/2`, `zs_txlatch_2/4` | stack gated by Vn (header) and Vp (footer), the symmetrical latch (Figs. 2.7, 2.11) |
+| 5 | `zs_tap`, `zs_fill_1` | well/substrate tap (CORE WELLTAP) and a tapless one-site filler |
+
+In the stacked cells the header and footer gates sit in different columns and the gap between
+the rows holds two Metal1 tracks, so the cross-connections (Vn to the header gate and Vp to the
+footer gate, or TL and TH from the ties) need only Metal1 and poly: see `zistack/cells/stacked.py`.
+The x4 stacked cells are two x2 units mirrored about a shared Y column, each with its own latch
+or tie circuits.
 
 ## What the checks mean
 
