@@ -14,20 +14,19 @@ CELLS   = $(shell $(PY) -m zistack.cells)
 timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
-.PHONY: all venv layout drc lvs xor abut verify summary test template clean help
+.PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
 	@$(call timed,drc,$(SUB) drc)
 	@$(call timed,lvs,$(SUB) lvs)
 	@$(call timed,xor,$(SUB) xor)
-	@$(call timed,abut,$(SUB) abut)
 	@$(SUB) summary
 
 help:
 	@echo "make          build every reference cell and verify it (DRC, LVS, XOR, abutment), print a summary"
 	@echo "make test     the same, then the test suite (pytest)"
-	@echo "make layout|drc|lvs|xor|abut|summary   one stage;  make template   re-measure the kit"
+	@echo "make layout|drc|lvs|xor|summary   one stage (drc includes the abutment array);  make template   re-measure the kit"
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -38,11 +37,9 @@ venv: .venv/.stamp
 GDS     = $(addprefix $(B)/gds/,$(addsuffix .gds,$(CELLS)))
 layout: $(GDS)
 
-drc: $(addprefix $(B)/verify/,$(addsuffix .drc.json,$(CELLS)))
+drc: $(B)/verify/zs_abut.drc.json
 lvs: $(addprefix $(B)/verify/,$(addsuffix .lvs.json,$(CELLS)))
 xor: $(addprefix $(B)/verify/,$(addsuffix .xor.json,$(CELLS)))
-$(B)/verify/%.drc.json: $(B)/gds/%.gds
-	@$(PY) -m zistack.verify.check drc $*
 $(B)/verify/%.lvs.json: $(B)/gds/%.gds schematics/%.cdl
 	@$(PY) -m zistack.verify.check lvs $*
 $(B)/verify/%.xor.json: $(B)/gds/%.gds
@@ -50,16 +47,24 @@ $(B)/verify/%.xor.json: $(B)/gds/%.gds
 $(B)/gds/%.gds: zistack/*.py zistack/cells/*.py rules/*
 	@$(PY) -m zistack.build $*
 
-abut: $(B)/verify/zs_abut.drc.json
+# one kit DRC run: every cell alone plus the abutment array (zistack.verify.batch_drc)
+abut: drc
 $(B)/verify/zs_abut.drc.json: $(GDS)
-	@$(PY) -m zistack.verify.abutment
+	@$(PY) -m zistack.verify.batch_drc
 
 verify: drc lvs xor abut
 
 summary: venv
 	@$(PY) -m zistack.verify.summary
 
+# the grader on every reference cell (per-lab score table), and on every case in tests/cases
+grade: venv layout
+	@$(PY) -m zistack.grade.cases --jobs $(JOBS) --references
+grade-cases: venv layout
+	@$(call timed,grade,$(PY) -m zistack.grade.cases --jobs $(JOBS))
+
 test: all
+	@$(call timed,grade,$(SUB) grade-cases)
 	@$(call timed,pytest,$(PY) -m pytest -q tests)
 
 template: venv

@@ -117,8 +117,8 @@ def _ties(pt: Parts, gt, o, X):
 
 
 def build(name: str, kind: str, wn: float, wp: float, units: int = 1,
-          tie_wn: float = 0, tie_wp: float = 0) -> Canvas:
-    """kind "stc" needs tie_wn/tie_wp, the tie devices' widths."""
+          tie_wn: float = 0, tie_wp: float = 0, sites: int = 0) -> Canvas:
+    """kind "stc" needs tie_wn/tie_wp, the tie devices' widths; sites widens the cell."""
     g = vgeom(wn, wp, tracks=True)
     if kind == "stc" and not (tie_wn and tie_wp):
         raise ValueError(f"{name}: STC cells need the tie device widths")
@@ -126,7 +126,7 @@ def build(name: str, kind: str, wn: float, wp: float, units: int = 1,
     o = _offsets(kind)
     unit_w = -o["left"]                     # left edge to Y column
     span = units * unit_w + (EXT if units == 1 else 0)
-    W = site_width(sites_for(span + R["Act.b"]))
+    W = site_width(max(sites, sites_for(span + R["Act.b"])))
     cv = Canvas(name)
     frame(cv, W)
     pt = Parts(cv, g)

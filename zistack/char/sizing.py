@@ -175,21 +175,27 @@ def preset_deck(c: Cell, corner: str, ramp: str, a_high: bool) -> str:
 
 def recover_deck(c: Cell, corner: str, a_high: bool, tstop: float = 10e-3) -> str:
     v = CORNERS[corner][2]
-    ic, lines = [], []
-    for i, (hi, lo) in enumerate(c.pairs()):
-        if not hi.startswith("VP"):
-            continue
+    trel = 10e-9
+    pairs = [(h, l) for h, l in c.pairs() if h.startswith("VP")]
+    sub = copy.deepcopy(c.sub)
+    sub.name = f"{c.name}_pp"
+    sub.ports = sub.ports + [n for p in pairs for n in p]
+    cp = Cell(sub.name, sub)
+    nets = dict(A="a", Y="y", VDD="vdd", VSS="vss", **{n: n.lower() for p in pairs for n in p})
+    sw, lines = [], []
+    for i, (hi, lo) in enumerate(pairs):
         h, l = hi.lower(), lo.lower()
-        ic += [f"v(xdut.{h})=0", f"v(xdut.{l})={v:g}"]
-        lines += [f"let m{i} = v(xdut.{h}) - v(xdut.{l})",
-                  f"meas tran trec{i} when m{i}=0 cross=1",
-                  f"meas tran hi{i} find v(xdut.{h}) at={tstop:g}",
-                  f"meas tran lo{i} find v(xdut.{l}) at={tstop:g}",
+        sw += [f"S{h} {h} vss ctl 0 swm", f"S{l} {l} vdd ctl 0 swm"]
+        lines += [f"let m{i} = v({h}) - v({l})",
+                  f"meas tran trec{i} when m{i}=0 cross=1 td={trel * 1.02:g}",
+                  f"meas tran hi{i} find v({h}) at={tstop:g}",
+                  f"meas tran lo{i} find v({l}) at={tstop:g}",
                   f"echo RESULT trec{i} $&trec{i} hi{i} $&hi{i} lo{i} $&lo{i}"]
     return _tpl("recover.cir.in").format(
-        cell=c.name, vdd=v, alabel="tied to VDD" if a_high else "at 0 V", header=header([c], corner),
-        va="Va a vdd 0" if a_high else "Va a 0 0", dut=c.inst("Xdut", A="a", Y="y", VDD="vdd", VSS="vss"),
-        ic=" ".join(ic), tstep=f"{tstop / 1e4:g}", tstop=f"{tstop:g}", pairs="\n".join(lines))
+        cell=c.name, vdd=v, alabel="tied to VDD" if a_high else "at 0 V", header=header([cp], corner),
+        trel=f"{trel:g}", trel1=f"{trel * 1.01:g}", va="Va a vdd 0" if a_high else "Va a 0 0",
+        dut=cp.inst("Xdut", **nets), switches="\n".join(sw), tstep=f"{tstop / 1e4:g}",
+        tstop=f"{tstop:g}", pairs="\n".join(lines))
 
 
 def tie_deck(c: Cell, corner: str) -> str:
@@ -411,14 +417,16 @@ def report(data: dict, cmd: str = "make sizing") -> str:
     if rec:
         L += ["", "### Recovery from the wrong latch state", "",
               "VDD already up; the pairs Vp/Vn start reversed (Vp = 0, Vn = VDD), i.e. the latch has been "
-              "flipped (e.g. by noise). Both stack devices are then off and only leakage pulls Vp up "
-              "(through the header) and Vn down (through the footer); t_rec is when Vp − Vn crosses 0. "
+              "flipped (e.g. by noise): VDD ramps up in 1 ns while ideal switches hold Vp at VSS and Vn at VDD, "
+              "and they open 10 ns later. Both stack devices are then off and only leakage pulls Vp up "
+              "(through the header) and Vn down (through the footer); t_rec = time from the release until "
+              "Vp − Vn crosses 0. "
               "No DC solution with the wrong state exists in these runs: an operating point started from "
               "it (nodeset) converges to the wanted state (table below). Transient to 10 ms.", "",
               "| cell | corner | A | t_rec (first pair) | final Vp / Vn V | final Y V |", "|---|---|---|---|---|---|"]
         for r in sorted(rec, key=lambda r: (r["cell"], r["corner"], r["a"])):
             i0 = min(int(k[4:]) for k in r if k.startswith("trec"))
-            t = r[f"trec{i0}"]
+            t = r[f"trec{i0}"] - 10e-9
             ts = "> 10 ms" if math.isnan(t) else (f"{t * 1e6:.3g} µs" if t < 1e-3 else f"{t * 1e3:.3g} ms")
             L.append(f"| {r['cell']} | {r['corner']} | {'high' if r['a'] else 'low'} | {ts} | "
                      f"{r[f'hi{i0}']:.3f} / {r[f'lo{i0}']:.3f} | {r['yf']:.3f} |")

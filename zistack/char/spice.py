@@ -57,8 +57,13 @@ def parse(log: str) -> dict:
     for line in log.splitlines():
         if line.startswith("RESULT "):
             w = line.split()[1:]
-            for k, v in zip(w[0::2], w[1::2]):
-                out[k] = _num(v)
+            i = 0
+            while i < len(w):          # a failed measurement leaves its key without a value
+                k = w[i]
+                if i + 1 < len(w) and not math.isnan(_num(w[i + 1])):
+                    out[k], i = _num(w[i + 1]), i + 2
+                else:
+                    out[k], i = math.nan, i + 1
     return out
 
 

@@ -1,0 +1,6 @@
+# TAPCELL_TCL: the platform's script only calls cut_rows (every kit cell carries its own
+# well and substrate taps). Here OpenROAD also places zs_tap, the zistack CORE WELLTAP
+# cell, in a checkerboard every TAP_DISTANCE um of each row.
+cut_rows
+set dist [expr {[info exists ::env(ZS_TAP_DISTANCE)] ? $::env(ZS_TAP_DISTANCE) : 30}]
+place_tapcells -master zs_tap -distance $dist

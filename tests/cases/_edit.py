@@ -1,0 +1,46 @@
+"""Small klayout.db helpers the case scripts share (not a case module: no CASES)."""
+import klayout.db as db
+
+from zistack.cells import get
+from zistack.rules import R
+
+
+def reference(cell: str, out):
+    """Draw the reference cell with its own generator and write it to out."""
+    get(cell).build().write(out)
+    return out
+
+
+def open_gds(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    return ly, ly.top_cell()
+
+
+def layer(ly, name):
+    return ly.layer(*R.layer(name))
+
+
+def pin_box(ly, top, name) -> db.DBox:
+    """The Metal1 drawing shape under the text label `name` (µm box)."""
+    for s in top.shapes(layer(ly, "Metal1_text")).each():
+        if s.is_text() and s.text.string == name:
+            p = s.text.trans.disp
+            for m in top.shapes(layer(ly, "Metal1")).each():
+                if m.bbox().contains(db.Point(p.x, p.y)):
+                    return m.dbbox()
+    raise LookupError(f"no pin {name}")
+
+
+def cut(ly, top, layer_name, box: db.DBox):
+    """Remove `box` from every shape of a layer (a cut in the drawing)."""
+    li = layer(ly, layer_name)
+    reg = db.Region(top.shapes(li))
+    reg.merge()
+    reg -= db.Region(box.to_itype(ly.dbu))
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
+
+
+def add(ly, top, layer_name, box: db.DBox):
+    top.shapes(layer(ly, layer_name)).insert(box)

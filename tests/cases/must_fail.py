@@ -1,0 +1,71 @@
+"""Submissions that must fail, each for the reason it names."""
+import klayout.db as db
+
+from zistack.cells.parts import HC, MX, vgeom
+from zistack.draw import snap_up
+from zistack.cells.stacked import _offsets
+from zistack.grade.cases import Case
+from zistack.rules import R
+from zistack.template import T
+
+from _edit import add, cut, layer, open_gds, pin_box, reference
+
+
+def _unit_x(ly, top, kind):
+    """Absolute x of a single stacked unit's columns, from its Y pin (the unit's Y column)."""
+    yx = round(pin_box(ly, top, "Y").center().x, 3)
+    return {k: round(yx + v, 3) for k, v in _offsets(kind).items()}
+
+
+def latch_vn_cut(out):
+    """Rx-Latch with the Vn-to-header connection cut: a gap in the y_lo track between the
+    Vn stripe and the header gate's contact (both pieces stay DRC clean)."""
+    reference("zs_rxlatch_1", out)
+    ly, top = open_gds(out)
+    x = _unit_x(ly, top, "latch")
+    g = vgeom(0.35, 0.52, tracks=True)
+    x0 = snap_up(x["g1"] - MX + R["M1.d"] / (2 * HC))    # the piece left at the gate keeps M1.d
+    cut(ly, top, "Metal1", db.DBox(x0, g.y_lo - HC, x0 + R["M1.b"], g.y_lo + HC))
+    ly.write(str(out))
+
+
+def tie_gate_on_rail(out):
+    """Tie-high whose output device's gate (XH) is strapped to VSS: the VSS source stripe
+    extended into the gap and onto the gate contact's track."""
+    reference("zs_tiehi", out)
+    ly, top = open_gds(out)
+    vss_stripe = None
+    for s in top.shapes(layer(ly, "Metal1")).each():
+        b = s.dbbox()
+        if abs(b.bottom - T.vss_rail_y[1]) < 1e-6 and b.width() < 0.2:
+            vss_stripe = b
+    assert vss_stripe is not None, "no VSS source stripe found"
+    g = vgeom(0.42, 0.62)
+    add(ly, top, "Metal1", db.DBox(vss_stripe.left, vss_stripe.top, vss_stripe.right, g.y_mid + HC))
+    add(ly, top, "Metal1", db.DBox(vss_stripe.left, g.y_mid - HC, vss_stripe.right + 0.3, g.y_mid + HC))
+    ly.write(str(out))
+
+
+def rxinv_no_subtap(out):
+    """Baseline receiver with its only substrate contacts (the p+ tap under VSS) removed."""
+    reference("zs_rxinv_1", out)
+    ly, top = open_gds(out)
+    li = layer(ly, "Cont")
+    y0, y1 = T.tap_cont_y_vss
+    gone = [s for s in top.shapes(li).each() if abs(s.dbbox().center().y - (y0 + y1) / 2) < 1e-6]
+    assert gone, "no tap contacts found"
+    for s in gone:
+        top.shapes(li).erase(s)
+    ly.write(str(out))
+
+
+CASES = [
+    Case("fail_latch_vn_cut", "zs_rxlatch_1", latch_vn_cut, {"passed": False, "fails": ["lvs"]},
+         "the header gate floats: LVS finds Vn split"),
+    Case("fail_tie_gate_on_rail", "zs_tiehi", tie_gate_on_rail,
+         {"passed": False, "fails": ["lvs", "erc"]},
+         "MPH's gate is on VSS: ERC (gate on a rail) and LVS (XH merged into VSS)"),
+    Case("fail_rxinv_no_subtap", "zs_rxinv_1", rxinv_no_subtap,
+         {"passed": False, "fails": ["lvs", "erc"]},
+         "no substrate contact: the NMOS body is a net of its own (LVS) and no tap is wired (ERC)"),
+]

@@ -1,0 +1,250 @@
+"""Library views (lib/): LEF, Verilog, CDL, datasheets are the regeneration of the cells; the
+LEF matches the layouts (and a damaged LEF is caught); the Verilog simulates under Icarus."""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from zistack import ROOT
+from zistack.cells import CELLS
+from zistack.views import (LIB, catalogue, cdl, check_lef, datasheet, direction, function_parts,
+                           inputs, lef, liberty, outputs, pininfo, verilog)
+from zistack.views.abstract import extract
+
+KIT = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell")
+
+
+@pytest.fixture(scope="session")
+def abstracts(built):
+    """Abstracts of the freshly built layouts (the `built` fixture rebuilds build/gds)."""
+    return {n: extract(n) for n in built}
+
+
+@pytest.fixture(scope="session")
+def lef_text(abstracts):
+    return lef.generate(abstracts)
+
+
+# ---------------------------------------------------------------- regeneration of lib/
+
+def test_lef_committed_equals_regenerated(lef_text):
+    assert (LIB / "zistack.lef").read_text() == lef_text, \
+        "lib/zistack.lef is stale: python -m zistack.views.lef --force"
+
+
+def test_verilog_committed_equals_regenerated():
+    assert (LIB / "zistack.v").read_text() == verilog.generate()
+
+
+def test_cdl_committed_equals_regenerated():
+    assert (LIB / "zistack.cdl").read_text() == cdl.generate()
+
+
+def test_datasheets_committed_equal_regenerated(abstracts):
+    lib = datasheet.load_liberty()
+    for cd in catalogue():
+        p = LIB / "datasheets" / f"{cd.name}.md"
+        assert p.read_text() == datasheet.markdown(cd, abstracts[cd.name], lib), \
+            f"{p} is stale: python -m zistack.views.datasheet --force"
+
+
+def test_check_mode_reports_a_difference(tmp_path, capsys):
+    stale = tmp_path / "zistack.v"
+    stale.write_text(verilog.generate().replace("not (Y, A);", "buf (Y, A);", 1))
+    assert verilog.main(["--out", str(stale), "--check"]) == 1
+    assert "buf (Y, A);" in capsys.readouterr().out
+    # and writing refuses to overwrite a different file without --force
+    assert verilog.main(["--out", str(stale)]) == 1
+    assert verilog.main(["--out", str(stale), "--force"]) == 0
+    assert verilog.main(["--out", str(stale), "--check"]) == 0
+
+
+# ---------------------------------------------------------------- LEF against the layout
+
+def test_lef_matches_layout(lef_text, abstracts):
+    assert check_lef.check(lef_text, abstracts) == []
+
+
+def test_lef_macros(lef_text):
+    macros = check_lef.parse(lef_text)
+    assert list(macros) == [cd.name for cd in catalogue()]
+    for cd in catalogue():
+        body = lef_text.split(f"MACRO {cd.name}\n")[1].split(f"END {cd.name}\n")[0]
+        assert f"  CLASS {cd.lef_class} ;" in body
+        assert "  SITE CoreSite ;" in body and "  SYMMETRY X Y ;" in body
+        assert set(macros[cd.name]["pins"]) == set(cd.pins)
+        assert macros[cd.name]["size"][1] == 3.78
+
+
+def test_damage_pin_moved_off_its_metal(lef_text, abstracts):
+    """A copy of the LEF with zs_rxinv_1's A RECT moved 1 µm right must be reported."""
+    head, rest = lef_text.split("MACRO zs_rxinv_1\n")
+    body, tail = rest.split("END zs_rxinv_1\n", 1)
+    pin_a = body.split("  PIN A\n")[1].split("  END A\n")[0]
+    m = re.search(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", pin_a)
+    x1, y1, x2, y2 = map(float, m.groups())
+    moved = pin_a.replace(m.group(0), f"RECT {x1 + 1:g} {y1:g} {x2 + 1:g} {y2:g} ;")
+    bad = head + "MACRO zs_rxinv_1\n" + body.replace(pin_a, moved) + "END zs_rxinv_1\n" + tail
+    assert bad != lef_text
+    findings = check_lef.check(bad, abstracts)
+    assert len(findings) == 1 and findings[0].startswith("zs_rxinv_1: pin A RECT"), findings
+
+
+def test_damage_size_and_missing_pin(lef_text, abstracts):
+    bad = lef_text.replace("FOREIGN zs_tap 0 0 ;\n  SIZE 0.96 BY", "FOREIGN zs_tap 0 0 ;\n  SIZE 1.44 BY")
+    assert bad != lef_text
+    assert any(f.startswith("zs_tap: SIZE") for f in check_lef.check(bad, abstracts))
+    # drop pin Y of zs_txinv_1: its layout label has no LEF pin
+    body = lef_text.split("MACRO zs_txinv_1\n")[1].split("END zs_txinv_1\n")[0]
+    pin_y = "  PIN Y\n" + body.split("  PIN Y\n")[1].split("  END Y\n")[0] + "  END Y\n"
+    bad = lef_text.replace(body, body.replace(pin_y, ""))
+    assert "zs_txinv_1: layout label Y has no LEF pin" in check_lef.check(bad, abstracts)
+
+
+def test_directions_agree_with_schematic_pininfo():
+    code = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
+    for cd in catalogue():
+        info = pininfo(cd.name)
+        assert info == {p: code[direction(cd, p)] for p in cd.pins}, cd.name
+
+
+def _schematic_gate_area(name, pin):
+    """Σ w·l (µm²) of the schematic's MOS devices whose gate is `pin`."""
+    total = 0.0
+    for line in (ROOT / "schematics" / f"{name}.cdl").read_text().splitlines():
+        if line[:1].upper() == "M":
+            f = line.split()
+            if f[2] == pin:
+                kv = dict(t.split("=") for t in f[6:] if "=" in t)
+                num = lambda s: float(s.rstrip("nu")) * (1e-3 if s.endswith("n") else 1)
+                total += num(kv["w"]) * num(kv["l"]) * int(kv.get("m", 1))
+    return total
+
+
+def test_antenna_gate_area_equals_schematic(abstracts):
+    """The layout-measured gate area on each input equals Σ W·L of the schematic's devices."""
+    for cd in catalogue():
+        for p in inputs(cd):
+            assert abstracts[cd.name].gate_area[p] == pytest.approx(
+                _schematic_gate_area(cd.name, p), abs=1e-6), (cd.name, p)
+        for p in outputs(cd):
+            assert abstracts[cd.name].diff_area[p] > 0, (cd.name, p)
+
+
+@pytest.mark.skipif(not shutil.which("openroad") or not os.path.isdir(KIT), reason="no openroad/kit")
+def test_lef_reads_in_openroad(tmp_path):
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_lef {KIT}/lef/sg13g2_tech.lef\nread_lef {KIT}/lef/sg13g2_stdcell.lef\n"
+                   f"read_lef {LIB / 'zistack.lef'}\n")
+    r = subprocess.run(["openroad", "-exit", "-no_init", str(tcl)], capture_output=True,
+                       text=True, timeout=120)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0, log
+    assert f"created {len(CELLS)} library cells" in log
+    assert "WARNING" not in log and "ERROR" not in log, log
+
+
+# ---------------------------------------------------------------- Verilog under Icarus
+
+def _testbench(power: bool) -> str:
+    L = ["`timescale 1ns/10ps", "module tb;", "  reg a; integer errors = 0;"]
+    if power:
+        L.append("  supply1 vdd; supply0 vss;")
+    pw = ", .VDD(vdd), .VSS(vss)" if power else ""
+    checks = []
+    for cd in catalogue():
+        fp = function_parts(cd)
+        if fp is None:
+            L.append(f"  {cd.name} u_{cd.name} ({pw.lstrip(', ')});")
+            continue
+        out, expr = fp
+        L.append(f"  wire y_{cd.name};")
+        if inputs(cd):
+            assert expr == f"!{inputs(cd)[0]}", f"testbench knows only inverters: {cd.function}"
+            L.append(f"  {cd.name} u_{cd.name} (.{inputs(cd)[0]}(a), .{out}(y_{cd.name}){pw});")
+            checks.append(f"    if (y_{cd.name} !== ~a) begin errors = errors + 1; "
+                          f"$display(\"FAIL {cd.name} A=%b Y=%b\", a, y_{cd.name}); end")
+        else:
+            level = {"0": "1'b0", "1": "1'b1"}[expr]
+            L.append(f"  {cd.name} u_{cd.name} (.{out}(y_{cd.name}){pw});")
+            checks.append(f"    if (y_{cd.name} !== {level}) begin errors = errors + 1; "
+                          f"$display(\"FAIL {cd.name} %b\", y_{cd.name}); end")
+    L += ["  task check; begin", *checks, "  end endtask",
+          "  initial begin",
+          "    a = 0; #1 check; a = 1; #1 check; a = 0; #1 check;",
+          "    if (errors == 0) $display(\"PASS\"); else $display(\"ERRORS %0d\", errors);",
+          "    $finish;", "  end", "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="no iverilog")
+@pytest.mark.parametrize("power", [False, True], ids=["no_power_pins", "USE_POWER_PINS"])
+def test_verilog_simulates(tmp_path, power):
+    tb = tmp_path / "tb.v"
+    tb.write_text(_testbench(power))
+    vvp = tmp_path / "tb.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(vvp)] + (["-DUSE_POWER_PINS"] if power else []) \
+        + [str(LIB / "zistack.v"), str(tb)]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "warning" not in (r.stdout + r.stderr).lower(), r.stdout + r.stderr
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert r.returncode == 0 and "PASS" in r.stdout and "FAIL" not in r.stdout, r.stdout
+
+
+def test_verilog_specify_arcs():
+    text = (LIB / "zistack.v").read_text()
+    for cd in catalogue():
+        body = text.split(f"module {cd.name} (")[1].split("endmodule")[0]
+        for o in outputs(cd):
+            for i in inputs(cd):
+                assert f"(posedge {i} => ({o} : {i})) = (0.0,0.0);" in body
+                assert f"(negedge {i} => ({o} : {i})) = (0.0,0.0);" in body
+
+
+# ---------------------------------------------------------------- CDL, Liberty reader, datasheets
+
+def test_cdl_holds_every_schematic_in_order():
+    text = (LIB / "zistack.cdl").read_text()
+    assert re.findall(r"^\.SUBCKT (\S+)", text, re.M) == [cd.name for cd in catalogue()]
+
+
+@pytest.mark.skipif(not os.path.isdir(KIT), reason="no kit")
+def test_liberty_reader_and_timing_section_on_kit_lib():
+    lib = liberty.read(f"{KIT}/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    md = "\n".join(datasheet.timing_section("sg13g2_inv_1", lib))
+    assert "| `A&!Y` | 82.469 |" in md
+    # cell_rise[1][1] = 0.127379 at slew 0.0966 ns / load 0.0234 pF
+    assert "| A → Y | negative_unate | 0.1274 | 0.1178 | 0.1102 | 0.08891 |" in md
+    assert "input transition 0.0966 ns" in md and "output load 0.0234 pf" in md
+
+
+def test_datasheet_states_missing_timing(abstracts):
+    md = datasheet.markdown(CELLS["zs_rxinv_1"], abstracts["zs_rxinv_1"], None)
+    assert "timing: not characterized yet (make liberty)" in md
+    assert "../../build/datasheets/zs_rxinv_1.png" in md
+
+
+def test_damage_pin_on_another_nets_metal(lef_text, abstracts):
+    """A's RECT replaced by Y's RECT (on Metal1, but of the wrong net) must be reported."""
+    body = lef_text.split("MACRO zs_txinv_1\n")[1].split("END zs_txinv_1\n")[0]
+    rect = lambda pin: re.search(r"RECT [^;]*;", body.split(f"  PIN {pin}\n")[1]).group(0)
+    pin_a = body.split("  PIN A\n")[1].split("  END A\n")[0]
+    bad = lef_text.replace(body, body.replace(pin_a, pin_a.replace(rect("A"), rect("Y"))))
+    findings = check_lef.check(bad, abstracts)
+    assert len(findings) == 1 and findings[0].startswith("zs_txinv_1: pin A RECT"), findings
+
+
+def test_testbench_catches_a_wrong_model(tmp_path):
+    """The Icarus testbench fails on a model with Y = A instead of Y = !A."""
+    if not shutil.which("iverilog"):
+        pytest.skip("no iverilog")
+    v = tmp_path / "bad.v"
+    v.write_text(verilog.generate().replace("not (Y, A);", "buf (Y, A);", 1))
+    tb = tmp_path / "tb.v"
+    tb.write_text(_testbench(False))
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "x"), str(v), str(tb)], check=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "x")], capture_output=True, text=True).stdout
+    assert "FAIL" in out and "PASS" not in out

@@ -1,0 +1,261 @@
+"""The cell under test as an ngspice subcircuit: the extracted netlist when there is one
+(build/pex/<cell>.spice, written by zistack.char.extract with klayout-pex), otherwise the
+hand-written schematic (schematics/<cell>.cdl through zistack.char.netlist).
+
+    d = load("zs_rxlatch_1")          # -> Dut
+    d.source                          # "extracted build/pex/zs_rxlatch_1.spice" or "schematic ..."
+    d.text                            # .subckt zs_rxlatch_1 A Y VDD VSS ... .ends
+    d.inst("X0", A="a", Y="y", VDD="vdd", VSS="vss")
+    d.pairs                           # [("VP", "VN")] latch / tie node pairs (wanted high, wanted low)
+    d.devices                         # [Dev(name, d, g, s, b, pol, w)] MOS devices, nets as in d.text
+
+Internal nets of an extracted netlist carry whatever name the extractor gave them ("$5",
+"VP", "VP.n1" ...). They are renamed here to ngspice-safe names; the latch nodes (Vp: drain of
+the PMOS whose source is VDD and whose gate is not a port; Vn: drain of the matching NMOS) and
+the tie outputs are found by name first (VP*/VN*/TH*/TL*) and else by their place in the
+circuit, and renamed VP<k>/VN<k> (TH<k>/TL<k>), so every bench probes the same names
+(v(x0.vp), v(x0.vn)) on either netlist.
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import BUILD
+from ..char.netlist import KIT_MOS, SCHEMATICS, cell_cdl, si, to_ngspice
+
+PEX = BUILD / "pex"
+PORTS = ("A", "Y", "VDD", "VSS")
+SUBSTRATE = {"SUB", "SUB!", "VSUB", "BULK", "GND!", "PSUB"}   # extra extractor ports, tied to VSS
+
+
+@dataclass
+class Dev:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    pol: str          # "n" or "p"
+    w: float          # µm, times m
+
+
+@dataclass
+class Dut:
+    name: str
+    ports: list
+    text: str
+    source: str                 # "extracted <path>" or "schematic <path>"
+    devices: list
+    pairs: list = field(default_factory=list)
+    extra_ports: dict = field(default_factory=dict)   # extractor port -> which cell port it joins
+
+    @property
+    def extracted(self) -> bool:
+        return self.source.startswith("extracted")
+
+    def inst(self, iname: str, **nets) -> str:
+        """X line, ports by name; extra extractor ports (substrate) go to the VSS net."""
+        out = []
+        for p in self.ports:
+            key = self.extra_ports.get(p, p)
+            if key not in nets:
+                raise ValueError(f"{self.name}: no net given for port {p}")
+            out.append(nets[key])
+        return f"{iname} {' '.join(out)} {self.name}"
+
+    def internal(self) -> list:
+        return sorted({n for d in self.devices for n in (d.d, d.g, d.s, d.b)} - set(self.ports))
+
+
+# ---------------------------------------------------------------------------------- loading
+def pex_path(cell: str) -> Path:
+    return PEX / f"{cell}.spice"
+
+
+def load(cell: str, prefer: str = "extracted") -> Dut:
+    """prefer="extracted": build/pex/<cell>.spice if it exists, else the schematic."""
+    p = pex_path(cell)
+    if prefer == "extracted" and p.is_file():
+        return from_extracted(cell, p)
+    return from_schematic(cell)
+
+
+def from_schematic(cell: str) -> Dut:
+    sub = cell_cdl(cell)
+    devs = [Dev(d.name, d.d, d.g, d.s, d.b, d.polarity,
+                d.params["w"] * d.params.get("m", 1) * 1e6) for d in sub.devices]
+    dut = Dut(cell, list(sub.ports), to_ngspice(sub), f"schematic {SCHEMATICS.name}/{cell}.cdl", devs)
+    dut.pairs = find_pairs(dut)
+    return dut
+
+
+def _lines(text: str) -> list:
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def _safe(net: str) -> str:
+    s = re.sub(r"[^A-Za-z0-9_]", "_", net)
+    return s if s and s[0].isalpha() else "n" + s
+
+
+def from_extracted(cell: str, path: Path) -> Dut:
+    """Parse a klayout-pex (or magic) netlist: `.subckt cell ports`, MOS as M or X lines with
+    a kit model, R and C elements; everything else inside the subckt is refused."""
+    path = Path(path)
+    lines = _lines(path.read_text())
+    body, ports, inside = [], None, False
+    for ln in lines:
+        w = ln.split()
+        k = w[0].lower()
+        if k == ".subckt" and w[1].lower() == cell.lower():
+            ports, inside = [x for x in w[2:] if "=" not in x], True
+        elif inside and k == ".ends":
+            inside = False
+        elif inside:
+            body.append(w)
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt {cell}")
+    canon = {p.upper(): p for p in ports}
+    extra = {}
+    for p in ports:
+        if p.upper() in PORTS:
+            continue
+        if p.upper() in SUBSTRATE:
+            extra[p] = "VSS"
+        else:
+            raise ValueError(f"{path}: port {p} is neither {'/'.join(PORTS)} nor a substrate port")
+    missing = [p for p in PORTS if p not in canon]
+    if missing:
+        raise ValueError(f"{path}: .subckt {cell} lacks port(s) {missing}")
+
+    def port_or_net(n: str) -> str:
+        return canon.get(n.upper(), n)
+
+    devs, passive = [], []
+    for w in body:
+        k = w[0][0].upper()
+        if k in "MX":
+            model = next((t for t in w[1:] if t.lower() in KIT_MOS), None)
+            if model is None:
+                raise ValueError(f"{path}: {w[0]} is not a kit MOS: {' '.join(w)}")
+            i = w.index(model)
+            d, g, s, b = (port_or_net(n) for n in w[1:5]) if i == 5 else (None,) * 4
+            if d is None:
+                raise ValueError(f"{path}: {w[0]} has {i - 1} terminals")
+            params = {}
+            for kv in w[i + 1:]:
+                if "=" in kv:
+                    kk, vv = kv.split("=", 1)
+                    params[kk.lower()] = vv
+            wd = si(params.get("w", "0")) * float(si(params.get("m", "1"))) * 1e6
+            devs.append((w[0], d, g, s, b, model.lower(), params, wd))
+        elif k in "RC":
+            passive.append((k, w[0], port_or_net(w[1]), port_or_net(w[2]), w[3:]))
+        else:
+            raise ValueError(f"{path}: element {w[0]} not handled: {' '.join(w)}")
+    # safe names for internal nets (ports keep theirs)
+    ren = {}
+
+    def nn(n):
+        if n in ports:
+            return n
+        if n not in ren:
+            ren[n] = _safe(n)
+        return ren[n]
+
+    dev_objs = [Dev(_safe(name), nn(d), nn(g), nn(s), nn(b), "p" if "pmos" in model else "n", wd)
+                for name, d, g, s, b, model, _, wd in devs]
+    dut = Dut(cell, ports, "", f"extracted {path.relative_to(BUILD.parent) if path.is_relative_to(BUILD.parent) else path}",
+              dev_objs, extra_ports=extra)
+    # find the latch / tie nodes on the safe names, then rename them canonically
+    pairs = find_pairs(dut)
+    final = {}
+    named = all(re.fullmatch(r"(VP|VN|TH|TL)\d*", n, re.I) for pr in pairs for n in pr)
+    if not named:        # found by topology: give them the canonical names
+        for k, (hi, lo) in enumerate(pairs):
+            kind = ("VP", "VN") if _is_latch_pair(dut, hi, lo) else ("TH", "TL")
+            sfx = "" if len(pairs) == 1 else str(k)
+            final[hi], final[lo] = kind[0] + sfx, kind[1] + sfx
+    used = set(final.values())
+    for n in list(ren.values()):     # keep other names clear of the canonical ones
+        if n not in final and n.upper() in used:
+            final[n] = n + "_x"
+
+    def fn(n):
+        return final.get(n, n)
+
+    for d in dut.devices:
+        d.d, d.g, d.s, d.b = fn(d.d), fn(d.g), fn(d.s), fn(d.b)
+    dut.pairs = [(fn(h), fn(l)) for h, l in pairs]
+    out = [f"* {cell}: extracted netlist {path} (nets renamed by zistack.bench.dut)",
+           f".subckt {cell} {' '.join(ports)}"]
+    for (name, *_rest, model, params, _), d in zip(devs, dut.devices):
+        ps = " ".join(f"{k}={v}" for k, v in params.items())
+        out.append(f"X{d.name} {d.d} {d.g} {d.s} {d.b} {model} {ps}")
+    for k, name, a, b, rest in passive:
+        out.append(f"{k}{_safe(name)} {fn(nn(a))} {fn(nn(b))} {' '.join(rest)}")
+    out.append(".ends")
+    dut.text = "\n".join(out) + "\n"
+    return dut
+
+
+# ------------------------------------------------------------------- latch / tie node pairs
+def _is_latch_pair(dut: Dut, vp: str, vn: str) -> bool:
+    """Latch: the header PMOS (drain vp) is gated by vn and the footer NMOS (drain vn) by vp."""
+    return any(d.pol == "p" and d.d == vp and d.g == vn for d in dut.devices) and \
+        any(d.pol == "n" and d.d == vn and d.g == vp for d in dut.devices)
+
+
+def find_pairs(dut: Dut) -> list:
+    """(wanted-high, wanted-low) node pairs: latch Vp/Vn, tie TH/TL.
+
+    By name when the nets are called VP<k>/VN<k> or TH<k>/TL<k>; else by topology:
+    latch = header PMOS (source VDD, drain X, gate Z) with footer NMOS (source VSS, drain Z,
+    gate X); tie = PMOS output device (source VDD, drain TH) gated by a diode-connected NMOS
+    net, and NMOS output (source VSS, drain TL) gated by a diode-connected PMOS net."""
+    nets = set(dut.internal())
+    named = []
+    for n in sorted(nets):
+        m = re.fullmatch(r"(VP|TH)(\d*)", n, re.I)
+        if m:
+            lo = ("VN" if m.group(1).upper() == "VP" else "TL") + m.group(2)
+            lo = next((x for x in nets if x.upper() == lo.upper()), None)
+            if lo:
+                named.append((n, lo))
+    if named:
+        return named
+    out = []
+    hdr = [d for d in dut.devices if d.pol == "p" and d.s == "VDD" and d.d in nets]
+    for h in hdr:     # latch
+        for f in dut.devices:
+            if f.pol == "n" and f.s == "VSS" and f.d == h.g and f.g == h.d:
+                out.append((h.d, f.d))
+    if out:
+        return sorted(set(out))
+    diode_n = {d.d for d in dut.devices if d.pol == "n" and d.d == d.g and d.s == "VSS"}
+    diode_p = {d.d for d in dut.devices if d.pol == "p" and d.d == d.g and d.s == "VDD"}
+    th = sorted({d.d for d in dut.devices if d.pol == "p" and d.s == "VDD" and d.g in diode_n})
+    tl = sorted({d.d for d in dut.devices if d.pol == "n" and d.s == "VSS" and d.g in diode_p})
+    return list(zip(th, tl))
+
+
+def note(duts) -> str:
+    """One line for a report: which netlist each cell came from."""
+    ext = sorted(d.name for d in duts if d.extracted)
+    sch = sorted(d.name for d in duts if not d.extracted)
+    parts = []
+    if ext:
+        parts.append(f"extracted (klayout-pex, build/pex/<cell>.spice): {', '.join(ext)}")
+    if sch:
+        parts.append(f"schematic (schematics/<cell>.cdl; no build/pex/<cell>.spice was found "
+                     f"when the bench ran, so the hand-written netlist stands in): {', '.join(sch)}")
+    return "; ".join(parts)

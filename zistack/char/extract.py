@@ -1,0 +1,295 @@
+"""Parasitic extraction with klayout-pex (kpex), 2.5D engine, coupling-capacitance (CC) mode.
+
+    python -m zistack.char.extract [CELL ...] [--workers N] [--force] [--setup]
+
+kpex needs Python >= 3.12, so it lives in its own venv, `.venv312` at the repository root,
+pinned by requirements312.txt (created on first use from `python3.12`: $PYTHON312, PATH, or
+pyenv). Per cell, kpex runs its bundled SG13G2 LVS deck against the hand-written CDL
+(`--schematic schematics/<cell>.cdl`); the extraction is accepted only if that LVS says
+"Netlists match". The 2.5D engine then writes a netlist of kit device subckt calls
+(`sg13_lv_nmos d g s b w= l= as= ad= ps= pd=`, the kit's LVS and ngspice model names) plus
+coupling capacitors.
+
+Output, per cell (build output, never committed):
+    build/pex/<cell>.spice   the netlist, cleaned for ngspice: layout nets `$N` renamed to
+                             their schematic names through the LVS cross-reference (VP, VN,
+                             TH, ...), device instances `Xd<k>`, the substrate node (VSUBS,
+                             sub!) renamed SUB, no date line (so it is reproducible)
+    build/pex/<cell>.json    LVS verdict, devices, capacitance per net, kpex version, time
+    build/pex/run/<cell>/    kpex's own run directory and log
+
+Cells without devices (zs_tap, zs_fill_1) are extracted too: their netlists hold only the
+rail capacitances, which the logic DC test (zistack.char.logic) uses.
+"""
+import argparse
+import glob
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import BUILD, ROOT
+from ..cells import CELLS
+from .netlist import SCHEMATICS, cell_cdl
+
+VENV312 = ROOT / ".venv312"
+REQ312 = ROOT / "requirements312.txt"
+PEX = BUILD / "pex"
+GDS = BUILD / "gds"
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------ the 3.12 venv
+def python312() -> str:
+    cands = [os.environ.get("PYTHON312"), shutil.which("python3.12")]
+    cands += sorted(glob.glob(os.path.expanduser("~/.pyenv/versions/3.12*/bin/python3.12")))
+    for c in cands:
+        if c and Path(c).exists():
+            r = subprocess.run([c, "--version"], capture_output=True, text=True)
+            if r.returncode == 0 and "3.12" in r.stdout + r.stderr:
+                return c
+    raise ExtractError("no python3.12 found (tried $PYTHON312, PATH, ~/.pyenv/versions/3.12*); "
+                       "klayout-pex needs Python >= 3.12")
+
+
+def kpex_exe() -> Path:
+    return VENV312 / "bin" / "kpex"
+
+
+def setup(force: bool = False) -> Path:
+    """Create .venv312 from requirements312.txt unless it exists (stamp newer than the file)."""
+    stamp = VENV312 / ".stamp"
+    if not force and stamp.exists() and stamp.stat().st_mtime >= REQ312.stat().st_mtime \
+            and kpex_exe().exists():
+        return kpex_exe()
+    py = python312()
+    print(f"setting up {VENV312.relative_to(ROOT)} with {py} from {REQ312.name}", flush=True)
+    t0 = time.monotonic()
+    subprocess.run([py, "-m", "venv", str(VENV312)], check=True)
+    subprocess.run([str(VENV312 / "bin/pip"), "install", "--quiet", "--disable-pip-version-check",
+                    "-r", str(REQ312)], check=True)
+    stamp.touch()
+    print(f"[time] venv312: {time.monotonic() - t0:.1f} s", flush=True)
+    return kpex_exe()
+
+
+def kpex_version() -> str:
+    m = re.search(r"^klayout-pex==(\S+)", REQ312.read_text(), re.M)
+    return m.group(1) if m else "?"
+
+
+# ------------------------------------------------------------------------ cleaning
+def xref_names(lvsdb: Path, cell: str) -> dict:
+    """Layout net name -> schematic net name, from kpex's LVS database."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xr = lvs.xref()
+    out = {}
+    for cp in xr.each_circuit_pair():
+        a = cp.first()
+        if a is None or a.name != cell:
+            continue
+        for np_ in xr.each_net_pair(cp):
+            la, sb = np_.first(), np_.second()
+            if la is not None and sb is not None:
+                out[la.expanded_name()] = sb.expanded_name()
+    return out
+
+
+def _join(text: str) -> list[str]:
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def clean(raw: str, cell: str, names: dict) -> tuple[str, dict]:
+    """ngspice-safe netlist text and a summary (devices, caps per net)."""
+    def net(tok: str) -> str:
+        t = tok.replace("\\$", "$")
+        if t in ("VSUBS", "sub!"):
+            return "SUB"
+        if t in names:
+            return names[t]
+        if t.startswith("$"):
+            return "n" + t[1:]
+        return t
+
+    body, ports, devices, caps, ndev = [], None, [], {}, 0
+    for line in _join(raw):
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        key = w[0].upper()
+        if key == ".SUBCKT":
+            if w[1] != cell:
+                raise ExtractError(f"{cell}: kpex wrote .SUBCKT {w[1]}")
+            ports = [net(t) for t in w[2:]]
+            body.append(f".subckt {cell} {' '.join(ports)}")
+        elif key.startswith(".ENDS"):
+            body.append(f".ends {cell}")
+        elif key.startswith("X"):
+            ndev += 1
+            nodes, model, params = [net(t) for t in w[1:5]], w[5], w[6:]
+            if model not in KIT_DEVICES:
+                raise ExtractError(f"{cell}: extracted device model {model} is not a kit LV MOS")
+            devices.append({"model": model, "d": nodes[0], "g": nodes[1], "s": nodes[2],
+                            "b": nodes[3], **dict(p.split("=") for p in params)})
+            body.append(f"Xd{ndev} {' '.join(nodes)} {model} {' '.join(params)}")
+        elif key.startswith("C"):
+            a, b, v = net(w[1]), net(w[2]), w[3]
+            body.append(f"C{len(body)} {a} {b} {v}")
+            f = float(v.rstrip("f")) if v.endswith("f") else float(v) * 1e15
+            for n in (a, b):
+                caps[n] = caps.get(n, 0.0) + f
+        else:
+            raise ExtractError(f"{cell}: unexpected line in the kpex netlist: {line!r}")
+    if ports is None:
+        raise ExtractError(f"{cell}: no .SUBCKT in the kpex netlist")
+    head = [f"* {cell}: extracted by klayout-pex {kpex_version()} (2.5D, CC mode) from "
+            f"build/gds/{cell}.gds,", "* LVS-matched against schematics/"
+            f"{cell}.cdl; nets named by the LVS cross-reference (zistack.char.extract)"]
+    info = {"ports": ports, "devices": devices,
+            "cap_fF": {k: round(v, 4) for k, v in sorted(caps.items())}}
+    return "\n".join(head + body) + "\n", info
+
+
+# ------------------------------------------------------------------------ one cell
+def outputs(cell: str) -> tuple[Path, Path]:
+    return PEX / f"{cell}.spice", PEX / f"{cell}.json"
+
+
+def up_to_date(cell: str) -> bool:
+    sp, js = outputs(cell)
+    if not (sp.exists() and js.exists()):
+        return False
+    t = min(sp.stat().st_mtime, js.stat().st_mtime)
+    deps = [GDS / f"{cell}.gds", SCHEMATICS / f"{cell}.cdl", REQ312]
+    return all(d.exists() and d.stat().st_mtime <= t for d in deps)
+
+
+def extract_cell(cell: str, force: bool = False) -> dict:
+    if cell not in CELLS:
+        raise ExtractError(f"unknown cell {cell!r}")
+    sp, js = outputs(cell)
+    if not force and up_to_date(cell):
+        r = json.loads(js.read_text())
+        r["cached"] = True
+        return r
+    gds = GDS / f"{cell}.gds"
+    if not gds.exists():
+        from ..build import build_cell
+        build_cell(cell)
+    run = PEX / "run" / cell
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    cmd = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+           "--schematic", str(SCHEMATICS / f"{cell}.cdl"), "--2.5D", "--mode", "CC",
+           "--threads", "1", "--cache-lvs", "False", "--out-dir", str(run),
+           "-o", str(run / f"{cell}.kpex.spice")]
+    env = dict(os.environ, TMPDIR="/tmp", COLUMNS="200")
+    t0 = time.monotonic()
+    p = subprocess.run(cmd, cwd=run, env=env, capture_output=True, text=True, timeout=900)
+    dt = time.monotonic() - t0
+    (run / "kpex_console.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise ExtractError(f"{cell}: kpex exited {p.returncode}; see {run / 'kpex_console.log'}")
+    lvs_logs = list(run.glob(f"{cell}__{cell}/{cell}_lvs.log"))
+    lvs_text = lvs_logs[0].read_text() if lvs_logs else ""
+    match = "Congratulations! Netlists match" in lvs_text
+    if not match:
+        raise ExtractError(f"{cell}: kpex's LVS against schematics/{cell}.cdl does not match; "
+                           f"see {run}")
+    lvsdb = run / f"{cell}__{cell}" / f"{cell}.lvsdb.gz"
+    names = xref_names(lvsdb, cell)
+    text, info = clean((run / f"{cell}.kpex.spice").read_text(), cell, names)
+    sch = cell_cdl(cell)
+    if len(info["devices"]) != len(sch.devices):
+        raise ExtractError(f"{cell}: {len(info['devices'])} extracted devices, "
+                           f"{len(sch.devices)} in the CDL")
+    for pnet in sch.ports:
+        if pnet not in info["ports"]:
+            raise ExtractError(f"{cell}: port {pnet} missing from the extracted netlist")
+    PEX.mkdir(parents=True, exist_ok=True)
+    sp.write_text(text)
+    rec = {"cell": cell, "lvs": "match", "kpex": kpex_version(), "engine": "2.5D", "mode": "CC",
+           "seconds": round(dt, 1), "command": " ".join(cmd), **info}
+    js.write_text(json.dumps(rec, indent=1) + "\n")
+    return rec
+
+
+def read_pex(cell: str) -> tuple[list, str]:
+    """(ports, subckt text) of the extracted netlist; raises if it was not extracted."""
+    sp = PEX / f"{cell}.spice"
+    if not sp.exists():
+        raise ExtractError(f"no extracted netlist {sp}; run `python -m zistack.char.extract {cell}`")
+    text = sp.read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M)
+    if not m:
+        raise ExtractError(f"{sp} has no .subckt {cell}")
+    return m.group(1).split(), text
+
+
+def extract_all(cells: list, workers: int | None = None, force: bool = False,
+                quiet: bool = False) -> dict:
+    setup()
+    workers = workers or os.cpu_count() or 2
+    t0 = time.monotonic()
+    out, errors = {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {c: ex.submit(extract_cell, c, force) for c in cells}
+        for i, c in enumerate(cells, 1):
+            try:
+                r = futs[c].result()
+                out[c] = r
+                if not quiet:
+                    how = "up to date" if r.get("cached") else f"{r['seconds']:5.1f} s"
+                    print(f"[{i:2d}/{len(cells)}] {c:14s} LVS match, {len(r['devices']):2d} devices,"
+                          f" {len(r['cap_fF']):2d} nets  ({how})", flush=True)
+            except Exception as e:  # noqa: BLE001 - reported per cell
+                errors[c] = str(e)
+                print(f"[{i:2d}/{len(cells)}] {c:14s} FAILED: {e}", flush=True)
+    if not quiet:
+        print(f"[time] extract: {len(cells)} cells on {workers} workers in "
+              f"{time.monotonic() - t0:.1f} s", flush=True)
+    if errors:
+        raise ExtractError("extraction failed for " + ", ".join(sorted(errors)))
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="cell names (default: all)")
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--force", action="store_true", help="re-extract even if up to date")
+    ap.add_argument("--setup", action="store_true", help="(re)create .venv312 and stop")
+    a = ap.parse_args(argv)
+    os.environ["TMPDIR"] = "/tmp"
+    if a.setup:
+        setup(force=True)
+        return 0
+    cells = a.cells or sorted(CELLS)
+    try:
+        extract_all(cells, a.workers, a.force)
+    except Exception as e:  # noqa: BLE001
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,7 +22,7 @@ products go to `build/` (git-ignored). CI (`.ci/run`) runs `make test`.
 | `rules/measure_kit.py`, `rules/sg13g2_template.json` | the row template measured from the kit's sg13g2_stdcell GDS and LEF (`make template` re-measures; it refuses to overwrite a different file without `--force`) |
 | `zistack/draw.py` | drawing primitives (boxes on the grid, contacts, poly contacts, pins, boundary) |
 | `zistack/cells/` | one generator per family (`row.py` frame, `mosrow.py` MOS rows, `tap.py`, `fill.py`, `inverter.py`); `__init__.py` is the catalogue: one definition per cell |
-| `zistack/verify/` | `drc.py`, `lvs.py` (kit decks), `connect.py` (cells without devices), `xor.py` (no kit twin), `abut.py` + `abutment.py` (abutment array), `check.py`, `summary.py` |
+| `zistack/verify/` | `drc.py`, `lvs.py` (kit decks), `connect.py` (cells without devices), `xor.py` (no kit twin), `abut.py` (abutment array), `batch_drc.py` (one DRC run: every cell alone + the array), `check.py`, `summary.py` |
 | `schematics/` | hand-written reference CDL, one `.SUBCKT` per cell, same name as the GDS top cell |
 | `tests/` | pytest: rule table against the kit decks, template against the kit, cells, damage tests |
 
@@ -47,9 +47,10 @@ or tie circuits.
 
 ## What the checks mean
 
-- **DRC**: the kit's `run_drc.py`, full rule set (main + extra), `--no_density` (a single cell
-  cannot meet density), `--mp=1`; violations counted per rule from its `.lyrdb`, cross-checked
-  with its exit code.
+- **DRC**: one run of the kit's `run_drc.py` over every cell placed alone plus the abutment
+  array, full rule set (main + extra), `--no_density` (a single cell cannot meet density);
+  violations counted per rule from its `.lyrdb` (cross-checked with its exit code) and
+  attributed to the cell, or the array, they fall in.
 - **LVS**: the kit's `run_lvs.py` against the hand-written CDL; its exit code is 0 even on a
   mismatch, so the verdict is read from its logs (both must agree). The kit deck writes an empty
   netlist for a cell with no device (the kit's own fill cells fail its LVS), so for `zs_tap` and
