@@ -64,7 +64,7 @@ grade-cases: venv layout
 	@$(call timed,grade,$(PY) -m zistack.grade.cases --jobs $(JOBS))
 
 test: all
-	@$(call timed,grade,$(SUB) grade-cases)
+	@$(SUB) grade-cases
 	@$(call timed,pytest,$(PY) -m pytest -q tests)
 
 template: venv
