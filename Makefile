@@ -14,13 +14,15 @@ CELLS   = $(shell $(PY) -m zistack.cells)
 timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
-.PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases
+.PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases \
+	views lef verilog cdl datasheets views-check
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
 	@$(call timed,drc,$(SUB) drc)
 	@$(call timed,lvs,$(SUB) lvs)
 	@$(call timed,xor,$(SUB) xor)
+	@$(call timed,views,$(SUB) views-check)
 	@$(SUB) summary
 
 help:
@@ -53,6 +55,22 @@ $(B)/verify/zs_abut.drc.json: $(GDS)
 	@$(PY) -m zistack.verify.batch_drc
 
 verify: drc lvs xor abut
+
+# views, each generated from the cells (committed in lib/; --check compares with regeneration;
+# a changed cell needs `make views FORCE=--force` to update the committed files)
+views: lef verilog cdl datasheets
+lef: layout
+	$(PY) -m zistack.views.lef --out lib/zistack.lef $(FORCE)
+verilog: venv
+	$(PY) -m zistack.views.verilog --out lib/zistack.v $(FORCE)
+cdl: venv
+	$(PY) -m zistack.views.cdl --out lib/zistack.cdl $(FORCE)
+datasheets: layout
+	$(PY) -m zistack.views.datasheet --out lib/datasheets $(FORCE)
+views-check: layout
+	@$(PY) -m zistack.views.lef --check && $(PY) -m zistack.views.check_lef && \
+	$(PY) -m zistack.views.verilog --check && $(PY) -m zistack.views.cdl --check && \
+	$(PY) -m zistack.views.datasheet --check && echo "views: lib/ equals regeneration"
 
 summary: venv
 	@$(PY) -m zistack.verify.summary
