@@ -15,7 +15,7 @@ timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
 .PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases \
-	views lef verilog cdl datasheets views-check
+	views lef verilog cdl datasheets views-check benches
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
@@ -80,6 +80,11 @@ grade: venv layout
 	@$(PY) -m zistack.grade.cases --jobs $(JOBS) --references
 grade-cases: venv layout
 	@$(call timed,grade,$(PY) -m zistack.grade.cases --jobs $(JOBS))
+
+# power-up/fmax and the CDM-like bench on the extracted netlists: reports/powerup.md, cdm.md
+benches: venv
+	@mkdir -p $(B)
+	@$(call timed,benches,$(PY) -m zistack.bench --workers $(JOBS))
 
 test: all
 	@$(SUB) grade-cases

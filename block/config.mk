@@ -33,6 +33,6 @@ export ZS_TAP_DISTANCE ?= 30
 export FILL_CELLS = sg13g2_fill_2 zs_fill_1
 
 # small die: the IHP power ring wants a core of about 100 um or more
-export CORE_UTILIZATION = 8
+export CORE_UTILIZATION = 10
 export PLACE_DENSITY    = 0.5
 export TNS_END_PERCENT  = 100

@@ -1,5 +1,11 @@
 # POST_SYNTH_TCL: keep every zistack instance as drawn (no resizing, swapping or buffering
 # through it); stored in the odb, so it holds through route.
+# A dont_touch instance is skipped by the global_connect of the platform's pdn.tcl, so its
+# VDD/VSS pins would stay unconnected (write_cdl gives _unconnected_* nets and LVS fails):
+# connect the supply pins first, with the platform's own patterns.
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
 set zs [get_cells -hierarchical u_zs_*]
 puts "zistack: set_dont_touch on [llength $zs] instances"
 foreach inst $zs { set_dont_touch $inst }

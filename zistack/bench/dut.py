@@ -37,6 +37,17 @@ class Dev:
     b: str
     pol: str          # "n" or "p"
     w: float          # µm, times m
+    ref: str = ""     # the schematic device it stands for (MN1, MP2 ...), "" if unmatched
+    flip: bool = False  # extracted drain/source are the schematic's source/drain
+
+    @property
+    def src(self) -> str:
+        """Source net in the schematic's orientation."""
+        return self.d if self.flip else self.s
+
+    @property
+    def drn(self) -> str:
+        return self.s if self.flip else self.d
 
 
 @dataclass
@@ -83,7 +94,7 @@ def load(cell: str, prefer: str = "extracted") -> Dut:
 def from_schematic(cell: str) -> Dut:
     sub = cell_cdl(cell)
     devs = [Dev(d.name, d.d, d.g, d.s, d.b, d.polarity,
-                d.params["w"] * d.params.get("m", 1) * 1e6) for d in sub.devices]
+                d.params["w"] * d.params.get("m", 1) * 1e6, d.name) for d in sub.devices]
     dut = Dut(cell, list(sub.ports), to_ngspice(sub), f"schematic {SCHEMATICS.name}/{cell}.cdl", devs)
     dut.pairs = find_pairs(dut)
     return dut
@@ -196,6 +207,7 @@ def from_extracted(cell: str, path: Path) -> Dut:
     for d in dut.devices:
         d.d, d.g, d.s, d.b = fn(d.d), fn(d.g), fn(d.s), fn(d.b)
     dut.pairs = [(fn(h), fn(l)) for h, l in pairs]
+    match_schematic(dut)
     out = [f"* {cell}: extracted netlist {path} (nets renamed by zistack.bench.dut)",
            f".subckt {cell} {' '.join(ports)}"]
     for (name, *_rest, model, params, _), d in zip(devs, dut.devices):
@@ -206,6 +218,28 @@ def from_extracted(cell: str, path: Path) -> Dut:
     out.append(".ends")
     dut.text = "\n".join(out) + "\n"
     return dut
+
+
+def match_schematic(dut: Dut) -> None:
+    """Label each extracted device with the schematic device of the same polarity, gate and
+    source/drain nets (the extracted nets carry the schematic names after LVS)."""
+    try:
+        sch = cell_cdl(dut.name).devices
+    except (OSError, ValueError):
+        return
+    free = list(sch)
+    for d in dut.devices:
+        for s in free:
+            if s.polarity == d.pol and s.g.upper() == d.g.upper() and \
+                    {s.d.upper(), s.s.upper()} == {d.d.upper(), d.s.upper()}:
+                d.ref = s.name
+                d.flip = s.s.upper() != d.s.upper()
+                free.remove(s)
+                break
+
+
+def label(d: Dev) -> str:
+    return f"{d.ref} ({d.name})" if d.ref and d.ref != d.name else d.name
 
 
 # ------------------------------------------------------------------- latch / tie node pairs

@@ -12,7 +12,7 @@ from .dut import load
 LATCH = ["zs_rxlatch_1", "zs_rxlatch_2", "zs_txlatch_2", "zs_txlatch_4"]
 STC = ["zs_rxstc_1", "zs_rxstc_2", "zs_txstc_2", "zs_txstc_4"]
 RAMPS = {"1ns": 1e-9, "1us": 1e-6, "1ms": 1e-3}
-QUICK = dict(cells=LATCH, corners=["tt"], ramps=["1us"])
+QUICK = dict(cells=LATCH, corners=["tt"], ramps=["1ns", "1us"])
 
 
 def inst_name(cell: str, a: int) -> str:
@@ -61,7 +61,7 @@ def run(quick: bool = False, workers: int = 2, plots: bool = True) -> dict:
             name = f"powerup_{cr}_{r}"
             decks[name] = deck(duts, cr, r, f"{name}.dat")
             plan[name] = (cr, r)
-    res = common.run(decks, "powerup", workers)
+    res = common.run(decks, "powerup_quick" if quick else "powerup", workers)
     rows = []
     v = common.VDD
     for name, (cr, r) in plan.items():

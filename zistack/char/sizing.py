@@ -14,6 +14,7 @@ import argparse
 import copy
 import json
 import math
+import os
 import re
 import time
 from pathlib import Path
@@ -114,12 +115,13 @@ def _tpl(name: str) -> str:
     return (BENCH / name).read_text()
 
 
-def fo4_deck(c: Cell, corner: str) -> str:
+def fo4_deck(c: Cell, corner: str, load: Cell | None = None) -> str:
     v = CORNERS[corner][2]
     t1, t2, tstop, te = 4e-9, 8e-9, 12e-9, 20e-12
-    loads = "\n".join(c.inst(f"Xl{i}", A="y", Y=f"n{i}", VDD="vdd", VSS="vss") for i in range(4))
+    load = load or c
+    loads = "\n".join(load.inst(f"Xl{i}", A="y", Y=f"n{i}", VDD="vdd", VSS="vss") for i in range(4))
     return _tpl("fo4.cir.in").format(
-        cell=c.name, load=c.name, tedge="20 ps (0-100 %)", header=header([c], corner), vdd=v,
+        cell=c.name, load=load.name, tedge="20 ps (0-100 %)", header=header([c, load], corner), vdd=v,
         **{k: f"{x:.4g}" for k, x in dict(
             t1=t1, t1e=t1 + te, t2=t2, t2e=t2 + te, tstop=tstop, vh=v / 2, v10=0.1 * v, v90=0.9 * v,
             t1m=t1 - 0.1e-9, t2m=t2 - 0.1e-9, t1q=t1 + 3e-9, t2q=t2 + 3e-9, tendm=tstop - 0.1e-9).items()},
@@ -263,13 +265,20 @@ def plan(quick: bool = False) -> dict:
             c = scaled("zs_rxinv_1", f"beta_{k}", {d.name: r * wn / wp for d in base.devices
                                                    if d.polarity == "p"})
             add("beta", {"ratio": k, "corner": "tt"}, fo4_deck(c, "tt"))
+        ref = cells.get("zs_rxinv_1") or Cell("zs_rxinv_1")
+        add("stackup", {"cell": "zs_rxinv_1", "k": "1p0", "which": "none", "corner": "tt"},
+            fo4_deck(ref, "tt", load=ref))
         for src in ("zs_rxlatch_1", "zs_rxstc_1"):
             sub = cell_cdl(src)
-            for k in (1.5, 2.0, 3.0):
-                kk = f"{k:.1f}".replace(".", "p")
-                stack = {d.name: k for d in sub.devices if re.fullmatch(r"M[NP][12]\d*", d.name)}
-                c = scaled(src, f"up_{src}_{kk}", stack)
-                add("stackup", {"cell": src, "k": kk, "corner": "tt"}, fo4_deck(c, "tt"))
+            for which, pat in (("hf", r"M[NP]2\d*"), ("all", r"M[NP][12]\d*")):
+                for k in (1.0, 1.5, 2.0, 3.0):
+                    if k == 1.0 and which == "all":
+                        continue
+                    kk = f"{k:.1f}".replace(".", "p")
+                    f = {d.name: k for d in sub.devices if re.fullmatch(pat, d.name)}
+                    c = scaled(src, f"up_{src}_{which}_{kk}", f)
+                    add("stackup", {"cell": src, "k": kk, "which": which, "corner": "tt"},
+                        fo4_deck(c, "tt", load=ref))
     return P
 
 
@@ -279,7 +288,8 @@ def run(quick: bool = False, workers: int | None = None, run_dir: Path = RUN) ->
     res = spice.run_many({n: t for n, (_, _, t) in P.items()}, run_dir, workers)
     out = [{"deck": n, "kind": P[n][0], **P[n][1], **res[n]} for n in P]
     data = {"ngspice": spice.version(), "quick": quick, "seconds": round(time.monotonic() - t0, 1),
-            "corners": CORNERS, "runs": out}
+            "deck_seconds": round(sum(r.get("_seconds", 0) for r in res.values()), 1),
+            "workers": workers or os.cpu_count(), "corners": CORNERS, "runs": out}
     (Path(run_dir) / ("results_quick.json" if quick else "results.json")).write_text(
         json.dumps(data, indent=1, default=str))
     return data
@@ -354,18 +364,57 @@ def sizes_table() -> list[str]:
     return out
 
 
+def summary(data: dict) -> list[str]:
+    out = []
+    fo = {(r["cell"], r["corner"]): (r["tphl"] + r["tplh"]) / 2 for r in select(data, "fo4")}
+    for cr in ("tt", "ss"):
+        rat = [fo[(n, c)] / fo[(f"zs_{family(n)[:2]}inv_{drive(n)}", c)] for (n, c) in fo
+               if c == cr and family(n).endswith(("stc", "latch")) and (f"zs_{family(n)[:2]}inv_{drive(n)}", c) in fo]
+        base = [fo[(n, c)] / fo[(KIT_INV, c)] for (n, c) in fo if c == cr and family(n).endswith("inv")
+                and (KIT_INV, c) in fo]
+        if rat:
+            out.append(f"- FO4 ({cr}): baselines are {min(base):.2f}–{max(base):.2f} × the kit inv_1; the STC/Latch "
+                       f"cells are {min(rat):.2f}–{max(rat):.2f} × our baseline of the same drive (two devices "
+                       "in series in each pull path, stack devices at the input size as in the thesis).")
+    pre = select(data, "preset")
+    if pre:
+        ok = bad = 0
+        for r in pre:
+            v = CORNERS[r["corner"]][2]
+            for i, _ in enumerate(Cell(r["cell"]).pairs()):
+                good = r[f"hi{i}"] > 0.95 * v and r[f"lo{i}"] < 0.05 * v
+                ok, bad = ok + good, bad + (not good)
+        worst = min(r[k] for r in pre for k in r if k.startswith("dmin") and "VP" in
+                    Cell(r["cell"]).pairs()[int(k[4:])][0])
+        out.append(f"- Power-up preset: {ok} of {ok + bad} (cell, corner, ramp, A, pair) runs end in the wanted "
+                   f"state (high node > 95 % VDD, low node < 5 % VDD); smallest Vp−Vn margin after VDD/2: "
+                   f"{worst:.3f} V (1 ns ramps, where Vp and Vn start together and resolve during the ramp).")
+    rec = select(data, "recover")
+    if rec:
+        t = [r[k] - 10e-9 for r in rec for k in r if k.startswith("trec")]
+        slow = "never (> 10 ms)" if any(math.isnan(x) for x in t) else f"{max(t) * 1e6:.2g} µs"
+        out.append(f"- A latch forced into the wrong state recovers by leakage alone; slowest: {slow}.")
+    ties = select(data, "tie")
+    if ties:
+        w = max((abs((CORNERS[r['corner']][2] - r['v1']) if TIE_OUT[r['cell']] == 'L_HI' else r['v1'])
+                 / CORNERS[r['corner']][2], r['cell'], r['corner']) for r in ties if r['cell'].startswith('zs_'))
+        out.append(f"- Tie outputs at 10 µA stay within {100 * w[0]:.1f} % of the rail (worst {w[1]}, {w[2]}).")
+    return out
+
+
 def report(data: dict, cmd: str = "make sizing") -> str:
     tt = CORNERS["tt"]
     L = ["# Sizing: schematic-level ngspice runs behind the chosen sizes", "",
          f"Generated by `python -m zistack.char.sizing` (run as `{cmd}`) — do not edit by hand.",
          f"ngspice {data['ngspice']}, kit models `cornerMOSlv.lib` (PSP 103 OSDI), {len(data['runs'])} decks "
-         f"in {data['seconds']} s wall (parallel). Decks and logs: `build/sizing/`, templates: `benches/sizing/`.",
+         f"in {data['seconds']} s wall on {data.get('workers', '?')} workers (sum of deck times {data.get('deck_seconds', '?')} s; the wall time depends on the machine's load). Decks and logs: `build/sizing/`, templates: `benches/sizing/`.",
          "Cells: `schematics/*.cdl` converted by `zistack.char.netlist` into X-instances of the kit's "
          "`sg13_lv_nmos`/`sg13_lv_pmos` subckts (junction areas computed by the model, as=0); kit cells "
          "from `sg13g2_stdcell.spice` (with their as/ad). Schematic level: no wiring parasitics.", "",
          "| corner | models | T | VDD |", "|---|---|---|---|"]
     for k, (lib, t, v) in CORNERS.items():
         L.append(f"| {k} | {lib} | {t} °C | {v:.2f} V |")
+    L += ["", "## Summary (computed from the runs below)", ""] + summary(data)
     L += ["", "## Sizes: thesis (0.18 µm) and ours", ""] + sizes_table()
     L += ["", "The thesis' sizes scaled by 0.13/0.18 are for reference only: our Tx is a standard-cell "
           "driver (x1/x2/x4), not the thesis' 6/8.22 µm pad-side device; stacks keep the input sizes "
@@ -479,20 +528,20 @@ def report(data: dict, cmd: str = "make sizing") -> str:
                      f"{cin(r, v)[0] * 1e15:.2f} |")
     up = select(data, "stackup")
     if up:
-        L += ["", "## Stack upsizing (all four stack devices × k, tie devices unchanged, tt)", "",
-              "What it would cost to win back the baseline's speed (the thesis did not upsize: fmax halved). "
-              "FO4 load is 4 copies of the upsized cell itself.", "",
-              "| cell | k | tpHL ps | tpLH ps | mean ps | ÷ zs_rxinv_1 | C_in rise fF |", "|---|---|---|---|---|---|---|"]
-        b = one(data, "fo4", cell="zs_rxinv_1", corner="tt")
-        bd = (b["tphl"] + b["tplh"]) / 2
         v = CORNERS["tt"][2]
-        for src in sorted({r["cell"] for r in up}):
-            r1 = one(data, "fo4", cell=src, corner="tt")
-            rows = [("1.0", r1)] + sorted(((r["k"].replace("p", "."), r) for r in up if r["cell"] == src))
-            for k, r in rows:
-                d = (r["tphl"] + r["tplh"]) / 2
-                L.append(f"| {src} | {k} | {_ps(r['tphl'])} | {_ps(r['tplh'])} | {_ps(d)} | {d / bd:.2f} | "
-                         f"{cin(r, v)[0] * 1e15:.2f} |")
+        L += ["", "## Stack upsizing against a fixed load (tt)", "",
+              "The thesis kept the stack devices at the input size (fmax halved). Here the load is fixed "
+              "at 4 × zs_rxinv_1 and the stack cell is upsized: *hf* = header/footer (MP2/MN2) × k only, "
+              "input capacitance unchanged; *all* = all four stack devices × k (the input devices too). "
+              "The tie devices stay as drawn. Reference: zs_rxinv_1 into the same load.", "",
+              "| cell | upsized | k | tpHL ps | tpLH ps | mean ps | ÷ zs_rxinv_1 | C_in rise fF |",
+              "|---|---|---|---|---|---|---|---|"]
+        b = [r for r in up if r["which"] == "none"][0]
+        bd = (b["tphl"] + b["tplh"]) / 2
+        for r in sorted(up, key=lambda r: (r["which"] != "none", r["cell"], r["which"], r["k"])):
+            d = (r["tphl"] + r["tplh"]) / 2
+            L.append(f"| {r['cell']} | {r['which']} | {r['k'].replace('p', '.')} | {_ps(r['tphl'])} | "
+                     f"{_ps(r['tplh'])} | {_ps(d)} | {d / bd:.2f} | {cin(r, v)[0] * 1e15:.2f} |")
     return "\n".join(L) + "\n"
 
 

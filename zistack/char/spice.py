@@ -70,6 +70,7 @@ def parse(log: str) -> dict:
 def run_one(name: str, text: str, run_dir: Path) -> dict:
     deck = run_dir / f"{name}.cir"
     deck.write_text(text)
+    t0 = time.monotonic()
     env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp", OMP_NUM_THREADS="1")
     p = subprocess.run([ngspice(), "-b", deck.name], cwd=run_dir, env=env,
                        capture_output=True, text=True, timeout=600)
@@ -78,6 +79,7 @@ def run_one(name: str, text: str, run_dir: Path) -> dict:
     res = parse(log)
     if not res:
         raise SpiceError(f"{deck} printed no RESULT (rc {p.returncode}); see {run_dir / (name + '.log')}")
+    res["_seconds"] = round(time.monotonic() - t0, 2)
     return res
 
 

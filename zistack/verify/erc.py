@@ -91,9 +91,18 @@ def netlist_rules(src, cell: str, tapless: bool = False):
         names = [c.name for c in nl.each_circuit()]
         raise VerifyError(f"extracted netlist has no circuit {cell} (has {names})")
     reasons, notes = [], []
+    def names(net):
+        """The names of a net; KLayout joins the labels of shorted pins as 'A|VSS'."""
+        return set(net.expanded_name().upper().split("|")) if net is not None else set()
+
+    def rail(net):
+        r = names(net) & set(SUPPLIES)
+        return sorted(r)[0] if len(r) == 1 else ("/".join(sorted(r)) if r else None)
+
     nets = {}
     for net in circ.each_net():
-        nets.setdefault(net.expanded_name().upper(), net)
+        for nm in names(net):
+            nets.setdefault(nm, net)
     devs = list(circ.each_device())
 
     # terminal use of every net: (device, terminal name, polarity)
@@ -127,12 +136,15 @@ def netlist_rules(src, cell: str, tapless: bool = False):
             continue
         term = {t.name.upper(): d.net_for_terminal(t.id()) for t in d.device_class().terminal_definitions()}
         g = term.get("G")
-        if g is not None and g.expanded_name().upper() in SUPPLIES:
-            reasons.append(f"E1: gate of {label(d)} is wired straight to {g.expanded_name().upper()}")
+        if rail(g):
+            also = names(g) - set(SUPPLIES)
+            extra = f" (net {g.expanded_name()} also carries pin {', '.join(sorted(also))})" if also else ""
+            reasons.append(f"E1: gate of {label(d)} is wired straight to {rail(g)}{extra}"
+                           if not extra else f"E1: gate of {label(d)}{extra} is wired straight to {rail(g)}")
         b = term.get("B")
         bname = b.expanded_name().upper() if b is not None else "-"
         want = BULK_RAIL[pol]
-        if bname == want:
+        if names(b) == {want}:
             continue
         only_bulk = bname not in ports and all(
             tn == "B" and p == pol for _, tn, p in use.get(bname, []))

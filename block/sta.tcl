@@ -1,0 +1,32 @@
+# OpenSTA on the routed zs_block: kit + zistack Liberty (typ), 6_final.v, SPEF, SDC.
+# env: ZS_KIT_LIB, ZS_LIB, ZS_RESULTS. The "ZS-LIB-BEGIN/END" markers bracket the Liberty
+# reads: the runner fails on any warning or error between them.
+puts "ZS-LIB-BEGIN"
+read_liberty $::env(ZS_KIT_LIB)
+read_liberty $::env(ZS_LIB)
+puts "ZS-LIB-END"
+read_verilog $::env(ZS_RESULTS)/6_final.v
+link_design zs_block
+read_sdc  $::env(ZS_RESULTS)/6_final.sdc
+read_spef $::env(ZS_RESULTS)/6_final.spef
+report_checks -path_delay max -fields {slew cap input_pins} -digits 3
+report_checks -path_delay min -fields {slew cap input_pins} -digits 3
+# a path through every zistack instance: from its input pin
+foreach c [get_cells u_zs_*] {
+    set inst [get_full_name $c]
+    set p [get_pins -quiet $inst/A]
+    if {[llength $p]} {
+        set pe [lindex [find_timing_paths -through $p -path_delay max] 0]
+        set slack [expr {$pe eq "" ? "none (constant input)" : [get_property $pe slack]}]
+        puts [format "ZS-THROUGH %-20s %-14s setup_slack %s" $inst [get_property $c ref_name] $slack]
+    }
+}
+puts "ZS-WNS [sta::format_time [sta::worst_slack_cmd max] 3]"
+puts "ZS-TNS [sta::format_time [sta::total_negative_slack_cmd max] 3]"
+puts "ZS-HOLD-WNS [sta::format_time [sta::worst_slack_cmd min] 3]"
+report_wns
+report_tns
+report_worst_slack -max
+report_worst_slack -min
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "ZS-CHECK-TYPES-END"

@@ -1,0 +1,55 @@
+// Self-checking gate-level testbench for zs_block (6_final.v + kit and zistack Verilog).
+// Reference model: q[0] <= din, q[k] <= !q[k-1] (every zistack cell between two stages
+// inverts), dout = q[13], par = ^q, tie_obs = {!0, !1} = 2'b10.
+// Prints "PASS ..." or "FAIL ..." and exits non-zero ($fatal) on any mismatch.
+`timescale 1ns/10ps
+module tb_zs_block;
+    localparam N = 14, CYCLES = 300;
+    reg clk = 1'b0, rst_n = 1'b0, din = 1'b0;
+    wire dout, par;
+    wire [1:0] tie_obs;
+    reg  [N-1:0] m;             // reference model of the shift register
+    integer cyc, errors = 0, checks = 0, ones = 0;
+
+    zs_block dut (.clk(clk), .rst_n(rst_n), .din(din), .dout(dout), .par(par), .tie_obs(tie_obs));
+
+    always #2.5 clk = ~clk;     // 5 ns, the SDC clock
+
+    task check(input [255:0] what);
+        begin
+            checks = checks + 1;
+            if (dout !== m[N-1] || par !== ^m || tie_obs !== 2'b10) begin
+                errors = errors + 1;
+                if (errors <= 10)
+                    $display("MISMATCH %0s cycle %0d: dout=%b (exp %b) par=%b (exp %b) tie_obs=%b (exp 10)",
+                             what, cyc, dout, m[N-1], par, ^m, tie_obs);
+            end
+        end
+    endtask
+
+    initial begin
+        m = {N{1'b0}};
+        cyc = 0;
+        #1  check("reset");
+        @(posedge clk); #1 rst_n = 1'b1;   // release just after an edge: the loop's edge is the first
+        for (cyc = 1; cyc <= CYCLES; cyc = cyc + 1) begin
+            @(negedge clk);
+            din = $random;
+            ones = ones + din;
+            @(posedge clk);
+            m = {~m[N-2:0], din};
+            #1 check("run");
+        end
+        // asynchronous reset in the middle of a cycle clears every stage
+        #0.5 rst_n = 1'b0;
+        m = {N{1'b0}};
+        #0.5 check("async reset");
+        if (errors == 0 && checks == CYCLES + 2)
+            $display("PASS zs_block gate-level: %0d checks, %0d cycles, %0d ones in, 0 mismatches", checks, CYCLES, ones);
+        else begin
+            $display("FAIL zs_block gate-level: %0d mismatches in %0d checks", errors, checks);
+            $fatal(1);
+        end
+        $finish;
+    end
+endmodule
