@@ -15,12 +15,13 @@ timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
 .PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases \
-	views lef verilog cdl datasheets views-check benches
+	views lef verilog cdl datasheets views-check benches sizing area erc
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
 	@$(call timed,drc,$(SUB) drc)
 	@$(call timed,lvs,$(SUB) lvs)
+	@$(call timed,erc,$(SUB) erc)
 	@$(call timed,xor,$(SUB) xor)
 	@$(call timed,views,$(SUB) views-check)
 	@$(SUB) summary
@@ -42,6 +43,9 @@ layout: $(GDS)
 drc: $(B)/verify/zs_abut.drc.json
 lvs: $(addprefix $(B)/verify/,$(addsuffix .lvs.json,$(CELLS)))
 xor: $(addprefix $(B)/verify/,$(addsuffix .xor.json,$(CELLS)))
+erc: $(addprefix $(B)/verify/,$(addsuffix .erc.json,$(CELLS)))
+$(B)/verify/%.erc.json: $(B)/verify/%.lvs.json
+	@$(PY) -m zistack.verify.check erc $*
 $(B)/verify/%.lvs.json: $(B)/gds/%.gds schematics/%.cdl
 	@$(PY) -m zistack.verify.check lvs $*
 $(B)/verify/%.xor.json: $(B)/gds/%.gds
@@ -54,7 +58,7 @@ abut: drc
 $(B)/verify/zs_abut.drc.json: $(GDS)
 	@$(PY) -m zistack.verify.batch_drc
 
-verify: drc lvs xor abut
+verify: drc lvs erc xor abut
 
 # views, each generated from the cells (committed in lib/; --check compares with regeneration;
 # a changed cell needs `make views FORCE=--force` to update the committed files)
@@ -80,6 +84,12 @@ grade: venv layout
 	@$(PY) -m zistack.grade.cases --jobs $(JOBS) --references
 grade-cases: venv layout
 	@$(call timed,grade,$(PY) -m zistack.grade.cases --jobs $(JOBS))
+
+# reports/sizing.md (schematic-level ngspice runs behind the sizes) and reports/area.md
+sizing: venv
+	@$(call timed,sizing,$(PY) -m zistack.char.sizing --workers $(JOBS))
+area: layout
+	@$(call timed,area,$(PY) -m zistack.char.area)
 
 # power-up/fmax and the CDM-like bench on the extracted netlists: reports/powerup.md, cdm.md
 benches: venv

@@ -44,7 +44,7 @@ def test_pins_match_schematic(built, name):
     assert texts == ports
 
 
-@pytest.mark.parametrize("check", ["drc", "lvs", "xor"])
+@pytest.mark.parametrize("check", ["drc", "lvs", "erc", "xor"])
 @pytest.mark.parametrize("name", NAMES)
 def test_verified(results, name, check):
     r = results.get((name, check))

@@ -9,6 +9,7 @@ reports/block.md. Exit status 0 only if every verdict passes.
           (default lib/); --checks-only reuses the ORFS results already in --work.
 """
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -83,6 +84,41 @@ def say(msg: str) -> None:
 
 def tail(log: Path, n: int = 25) -> str:
     return "\n".join(log.read_text(errors="replace").splitlines()[-n:])
+
+
+def _gds_digest(h, data: bytes) -> None:
+    """Hash a GDS stream without its BGNLIB/BGNSTR timestamps (rewritten on every build)."""
+    i = 0
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        if n < 4:
+            break
+        if data[i + 2:i + 4] in (b"\x01\x02", b"\x05\x02"):
+            h.update(data[i:i + 4])
+        else:
+            h.update(data[i:i + n])
+        i += n
+    h.update(data[i:])
+
+
+def input_files(views: Path) -> list:
+    """Everything the block results depend on (the tests compare this digest)."""
+    files = sorted(p for p in BLOCK.iterdir() if p.is_file())
+    files += sorted((ROOT / "zistack/block").glob("*.py"))
+    return files + sorted(view_files(views).values()) + gds_files()
+
+
+def input_digest(views: Path) -> str:
+    h = hashlib.sha256()
+    for p in input_files(views):
+        h.update(str(p.relative_to(ROOT) if p.is_relative_to(ROOT) else p).encode() + b"\0")
+        if not p.is_file():
+            h.update(b"<missing>")
+        elif p.suffix == ".gds":
+            _gds_digest(h, p.read_bytes())
+        else:
+            h.update(p.read_bytes())
+    return h.hexdigest()
 
 
 # ------------------------------------------------------------------------ ORFS
@@ -271,6 +307,7 @@ def main(argv=None) -> int:
     out = dict(design=DESIGN, cores=a.cores, views=str(views), times={}, checks={},
                command="make block", argv=sys.argv[1:] if argv is None else argv)
     t_all = time.monotonic()
+    out["inputs_sha256"] = input_digest(views)
     (work / "results.json").unlink(missing_ok=True)
     try:
         missing = [str(p) for p in list(view_files(views).values()) + gds_files() if not p.is_file()]
@@ -300,6 +337,8 @@ def main(argv=None) -> int:
         say(f"ERROR: {e}")
     out["times"]["total"] = round(time.monotonic() - t_all, 1)
     out["versions"] = versions()
+    out["flow_home"] = os.environ.get("FLOW_HOME", "?")
+    out["kit"] = str(Path(os.environ.get("PDK_ROOT", "?")) / "ihp-sg13g2")
     out["ok"] = "error" not in out and all(c["ok"] for c in out["checks"].values()) \
         and set(out["checks"]) == {"coverage", "drc", "lvs", "sim", "sta"}
     (work / "results.json").write_text(json.dumps(out, indent=1, default=str) + "\n")

@@ -33,6 +33,13 @@ def _f(x, nd=1):
     return "–" if x is None else f"{x:.{nd}f}"
 
 
+def _ns(x):
+    try:
+        return f"{float(x):.3f}"
+    except (TypeError, ValueError):
+        return x
+
+
 def write_report(r: dict) -> str:
     ck = r.get("checks", {})
     v = lambda k: "not run" if k not in ck else ("PASS" if ck[k]["ok"] else "**FAIL**")
@@ -93,9 +100,10 @@ def write_report(r: dict) -> str:
               f"- slew / capacitance / fanout violators: {c.get('slew_cap_fanout_violations')}",
               f"- full report: `{c.get('log')}`", "",
               "| instance | cell | worst setup slack through A (ns) |", "|---|---|---|"]
-        L += [f"| `{t['inst']}` | `{t['cell']}` | {t['setup_slack']} |" for t in c.get("through", [])]
+        L += [f"| `{t['inst']}` | `{t['cell']}` | {_ns(t['setup_slack'])} |" for t in c.get("through", [])]
     L += ["", "## Design", "", ABOUT, "## Tools", ""]
     L += [f"- {k}: {val}" for k, val in r.get("versions", {}).items()]
+    L += [f"- ORFS: {r.get('flow_home', '?')} (platform ihp-sg13g2); kit: {r.get('kit', '?')}"]
     L += ["", "## Command", "", "```sh", "make block          # = block/run.sh = python -m zistack.block "
           + " ".join(r.get("argv") or []), "```",
           "Outputs in `build/block/` (ORFS work tree, drc/, lvs/, sim/, sta/, results.json).", ""]

@@ -103,6 +103,26 @@ def xref_names(lvsdb: Path, cell: str) -> dict:
             la, sb = np_.first(), np_.second()
             if la is not None and sb is not None:
                 out[la.expanded_name()] = sb.expanded_name()
+    return canonical_units(out)
+
+
+def canonical_units(names: dict) -> dict:
+    """Identical units (VP0/VN0 ... and VP1/VN1 ... of an x4 cell) match either way round in LVS;
+    number them by their layout net ids instead, so that the netlist does not depend on the
+    matcher's choice."""
+    units = {}
+    for lay, sch in names.items():
+        m = re.fullmatch(r"([A-Za-z_]+?)(\d+)", sch)
+        if lay.startswith("$") and m:
+            units.setdefault(m.group(2), []).append(int(lay[1:]) if lay[1:].isdigit() else 0)
+    if len(units) < 2:
+        return names
+    order = sorted(units, key=lambda k: min(units[k]))
+    remap = {old: sorted(units, key=int)[i] for i, old in enumerate(order)}
+    out = {}
+    for lay, sch in names.items():
+        m = re.fullmatch(r"([A-Za-z_]+?)(\d+)", sch)
+        out[lay] = m.group(1) + remap[m.group(2)] if lay.startswith("$") and m else sch
     return out
 
 
@@ -128,7 +148,7 @@ def clean(raw: str, cell: str, names: dict) -> tuple[str, dict]:
             return "n" + t[1:]
         return t
 
-    body, ports, devices, caps, ndev = [], None, [], {}, 0
+    body, ports, devices, caps, ndev, cap_lines = [], None, [], {}, 0, []
     for line in _join(raw):
         w = line.split()
         if not w or w[0].startswith("*"):
@@ -140,7 +160,7 @@ def clean(raw: str, cell: str, names: dict) -> tuple[str, dict]:
             ports = [net(t) for t in w[2:]]
             body.append(f".subckt {cell} {' '.join(ports)}")
         elif key.startswith(".ENDS"):
-            body.append(f".ends {cell}")
+            ends = f".ends {cell}"
         elif key.startswith("X"):
             ndev += 1
             nodes, model, params = [net(t) for t in w[1:5]], w[5], w[6:]
@@ -151,7 +171,8 @@ def clean(raw: str, cell: str, names: dict) -> tuple[str, dict]:
             body.append(f"Xd{ndev} {' '.join(nodes)} {model} {' '.join(params)}")
         elif key.startswith("C"):
             a, b, v = net(w[1]), net(w[2]), w[3]
-            body.append(f"C{len(body)} {a} {b} {v}")
+            a, b = sorted((a, b))
+            cap_lines.append((a, b, float(v.rstrip("f")) if v.endswith("f") else float(v) * 1e15, v))
             f = float(v.rstrip("f")) if v.endswith("f") else float(v) * 1e15
             for n in (a, b):
                 caps[n] = caps.get(n, 0.0) + f
@@ -159,6 +180,10 @@ def clean(raw: str, cell: str, names: dict) -> tuple[str, dict]:
             raise ExtractError(f"{cell}: unexpected line in the kpex netlist: {line!r}")
     if ports is None:
         raise ExtractError(f"{cell}: no .SUBCKT in the kpex netlist")
+    # capacitors in a fixed order (net names, value): identical units may swap names between runs
+    for k, (a, b, _, v) in enumerate(sorted(cap_lines), 1):
+        body.append(f"C{k} {a} {b} {v}")
+    body.append(ends)
     head = [f"* {cell}: extracted by klayout-pex {kpex_version()} (2.5D, CC mode) from "
             f"build/gds/{cell}.gds,", "* LVS-matched against schematics/"
             f"{cell}.cdl; nets named by the LVS cross-reference (zistack.char.extract)"]
@@ -172,13 +197,44 @@ def outputs(cell: str) -> tuple[Path, Path]:
     return PEX / f"{cell}.spice", PEX / f"{cell}.json"
 
 
+def gds_digest(path: Path, cell: str) -> str:
+    """Digest of the drawn geometry and labels (the GDS bytes carry write times)."""
+    import hashlib
+
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.cell(cell)
+    h = hashlib.sha256()
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        items = sorted(str(it.shape().polygon.transformed(it.trans())) if not it.shape().is_text()
+                       else str(it.shape().text.transformed(it.trans()))
+                       for it in top.begin_shapes_rec(li).each())
+        h.update(f"{info.layer}/{info.datatype}:{len(items)}\n".encode())
+        for s in items:
+            h.update(s.encode() + b"\n")
+    return h.hexdigest()
+
+
+def inputs_digest(cell: str) -> str:
+    import hashlib
+    h = hashlib.sha256(gds_digest(GDS / f"{cell}.gds", cell).encode())
+    h.update((SCHEMATICS / f"{cell}.cdl").read_bytes())
+    h.update(REQ312.read_bytes())
+    h.update(Path(__file__).read_bytes())
+    return h.hexdigest()
+
+
 def up_to_date(cell: str) -> bool:
+    """The outputs exist and were made from the same geometry, schematic, kpex pin and code."""
     sp, js = outputs(cell)
-    if not (sp.exists() and js.exists()):
+    if not (sp.exists() and js.exists() and (GDS / f"{cell}.gds").exists()):
         return False
-    t = min(sp.stat().st_mtime, js.stat().st_mtime)
-    deps = [GDS / f"{cell}.gds", SCHEMATICS / f"{cell}.cdl", REQ312]
-    return all(d.exists() and d.stat().st_mtime <= t for d in deps)
+    try:
+        return json.loads(js.read_text()).get("inputs") == inputs_digest(cell)
+    except (ValueError, OSError):
+        return False
 
 
 def extract_cell(cell: str, force: bool = False) -> dict:
@@ -226,7 +282,7 @@ def extract_cell(cell: str, force: bool = False) -> dict:
             raise ExtractError(f"{cell}: port {pnet} missing from the extracted netlist")
     PEX.mkdir(parents=True, exist_ok=True)
     sp.write_text(text)
-    rec = {"cell": cell, "lvs": "match", "kpex": kpex_version(), "engine": "2.5D", "mode": "CC",
+    rec = {"cell": cell, "inputs": inputs_digest(cell), "lvs": "match", "kpex": kpex_version(), "engine": "2.5D", "mode": "CC",
            "seconds": round(dt, 1), "command": " ".join(cmd), **info}
     js.write_text(json.dumps(rec, indent=1) + "\n")
     return rec

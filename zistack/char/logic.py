@@ -69,7 +69,7 @@ def deck_inv(cell: str, ck: str) -> str:
     for k, st in enumerate(states(cell)):
         ctl += [f"alter Vadc dc = {fmt(st[a] * v)}", "op", f"let dy{k} = v(ydc)",
                 f"echo RESULT dc{k} $&dy{k}"]
-    ctl += [f"tran 100p {fmt(tend)}"]
+    ctl += [f"tran 1n {fmt(tend)}"]
     for s0 in (0, 1):
         for j in range(3):
             tj = t0 + j * T_HOLD - 1e-9

@@ -58,7 +58,12 @@ def check_xor(cell):
                        else f"equal to kit cell(s) {', '.join(twins)} on Activ, GatPoly, Metal1")
 
 
-CHECKS = {"drc": check_drc, "lvs": check_lvs, "xor": check_xor}
+def check_erc(cell):
+    from .erc import check_erc as erc
+    return erc(cell)
+
+
+CHECKS = {"drc": check_drc, "lvs": check_lvs, "xor": check_xor, "erc": check_erc}
 
 
 def run(check: str, cell: str) -> dict:

@@ -7,7 +7,7 @@ from .. import BUILD
 from ..cells import CELLS
 from ..rules import R
 
-CHECKS = ("drc", "lvs", "xor")
+CHECKS = ("drc", "lvs", "erc", "xor")
 
 
 def load():

@@ -1,0 +1,87 @@
+"""The zs_block flow (block/, `make block`): every zistack cell in a routed ORFS block that is
+kit-DRC clean, kit-LVS clean, passes its gate-level test and whose Liberty OpenSTA reads
+without a warning.
+
+The flow's results (build/block/results.json) are read if they were made from the current
+inputs (a digest of block/, zistack/block/, the lib/ views and the cell GDS);
+otherwise the flow is run here (about 4-5 min on 2 cores). Nothing is skipped: a missing tool
+or view makes the run, and so the tests, fail."""
+import json
+import re
+import subprocess
+
+import pytest
+
+from zistack import BUILD, ROOT
+from zistack.block.flow import input_digest
+from zistack.cells import CELLS
+
+RESULTS = BUILD / "block/results.json"
+
+
+def _stale() -> bool:
+    """Results missing, or made from other inputs (block/, zistack/block, lib/ views, GDS)."""
+    if not RESULTS.is_file():
+        return True
+    return json.loads(RESULTS.read_text()).get("inputs_sha256") != input_digest(ROOT / "lib")
+
+
+@pytest.fixture(scope="module")
+def block():
+    if _stale():
+        subprocess.run([str(ROOT / "block/run.sh")], cwd=ROOT, timeout=3600)
+    assert RESULTS.is_file(), "the block flow wrote no build/block/results.json"
+    r = json.loads(RESULTS.read_text())
+    assert "error" not in r, r["error"]
+    return r
+
+
+def test_design_instantiates_every_logical_cell():
+    src = (ROOT / "block/zs_block.v").read_text()
+    used = set(re.findall(r"^\s*(zs_\w+)\s+u_zs_\w+", src, re.M))
+    physical = {n for n, c in CELLS.items() if c.family in ("tap", "fill")}
+    assert used == set(CELLS) - physical
+
+
+def test_flow_used_the_committed_views(block):
+    assert block["views"] == str(ROOT / "lib"), "results came from stand-in views"
+
+
+def test_every_zistack_cell_is_in_the_routed_block(block):
+    c = block["checks"]["coverage"]
+    assert c["ok"], f"absent from 6_final.odb: {c['absent']}"
+    for name in CELLS:
+        assert block["layout"]["cells"][name]["count"] >= 1
+
+
+def test_drc_clean(block):
+    c = block["checks"]["drc"]
+    assert c["ok"] and c["violations"] == 0, f"DRC: {c['by_rule']} {c.get('note')}; {c['log']}"
+
+
+def test_lvs_pass(block):
+    c = block["checks"]["lvs"]
+    assert c["ok"], f"LVS: run log {c.get('outcome')}, deck log {c.get('deck')}: {c.get('note')}"
+    assert c["unconnected_in_cdl"] == 0
+
+
+def test_gate_level_simulation_pass(block):
+    c = block["checks"]["sim"]
+    assert c["ok"] and c["line"].startswith("PASS"), c.get("line") or c.get("note")
+
+
+def test_sta_liberty_read_clean(block):
+    c = block["checks"]["sta"]
+    assert c["liberty_read_clean"], c["liberty_messages"]
+    assert c["ok"], c["messages"]
+
+
+def test_sta_times_paths_through_the_zistack_cells(block):
+    c = block["checks"]["sta"]
+    timed = {t["inst"] for t in c["through"] if re.match(r"-?\d", t["setup_slack"])}
+    assert len(timed) == 13, c["through"]
+    assert c["timing_met"], f"WNS {c['wns']}, hold {c['hold_wns']}"
+
+
+def test_whole_flow_passed(block):
+    assert block["ok"]
