@@ -15,7 +15,7 @@ timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
 .PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases \
-	views lef verilog cdl datasheets views-check benches sizing area erc
+	views lef verilog cdl datasheets views-check benches sizing area erc block
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
@@ -95,6 +95,10 @@ area: layout
 benches: venv
 	@mkdir -p $(B)
 	@$(call timed,benches,$(PY) -m zistack.bench --workers $(JOBS))
+
+# every cell placed and routed in an OpenROAD block, kit DRC/LVS, Icarus, OpenSTA: reports/block.md
+block: venv layout
+	@mkdir -p $(B); $(call timed,block,block/run.sh --cores $(JOBS))
 
 test: all
 	@$(SUB) grade-cases

@@ -237,19 +237,25 @@ def up_to_date(cell: str) -> bool:
         return False
 
 
-def extract_cell(cell: str, force: bool = False) -> dict:
+def extract_cell(cell: str, force: bool = False, gds: Path | None = None,
+                 out_dir: Path | None = None) -> dict:
+    """Extract build/gds/<cell>.gds into build/pex/, or (grader) another layout `gds` of the
+    same cell into `out_dir`."""
     if cell not in CELLS:
         raise ExtractError(f"unknown cell {cell!r}")
-    sp, js = outputs(cell)
-    if not force and up_to_date(cell):
+    pex = Path(out_dir) if out_dir else PEX
+    sp, js = pex / f"{cell}.spice", pex / f"{cell}.json"
+    if gds is None and not force and up_to_date(cell):
         r = json.loads(js.read_text())
         r["cached"] = True
         return r
-    gds = GDS / f"{cell}.gds"
-    if not gds.exists():
-        from ..build import build_cell
-        build_cell(cell)
-    run = PEX / "run" / cell
+    if gds is None:
+        gds = GDS / f"{cell}.gds"
+        if not gds.exists():
+            from ..build import build_cell
+            build_cell(cell)
+    gds = Path(gds)
+    run = pex / "run" / cell
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
@@ -280,7 +286,7 @@ def extract_cell(cell: str, force: bool = False) -> dict:
     for pnet in sch.ports:
         if pnet not in info["ports"]:
             raise ExtractError(f"{cell}: port {pnet} missing from the extracted netlist")
-    PEX.mkdir(parents=True, exist_ok=True)
+    pex.mkdir(parents=True, exist_ok=True)
     sp.write_text(text)
     rec = {"cell": cell, "inputs": inputs_digest(cell), "lvs": "match", "kpex": kpex_version(), "engine": "2.5D", "mode": "CC",
            "seconds": round(dt, 1), "command": " ".join(cmd), **info}
@@ -288,9 +294,14 @@ def extract_cell(cell: str, force: bool = False) -> dict:
     return rec
 
 
+# cell -> extracted netlist to use instead of build/pex/<cell>.spice (the grader sets it,
+# through zistack.grade.measure.extracted_as, for a submission's netlist)
+OVERRIDE: dict = {}
+
+
 def read_pex(cell: str) -> tuple[list, str]:
     """(ports, subckt text) of the extracted netlist; raises if it was not extracted."""
-    sp = PEX / f"{cell}.spice"
+    sp = OVERRIDE.get(cell, PEX / f"{cell}.spice")
     if not sp.exists():
         raise ExtractError(f"no extracted netlist {sp}; run `python -m zistack.char.extract {cell}`")
     text = sp.read_text()

@@ -299,20 +299,29 @@ def bilinear(i1, i2, vals, x, y) -> float:
 OFFGRID = (0.25, 0.05)        # ns, pF: between 0.174/0.3294 ns and 0.039/0.0648 pF
 
 
-def offgrid_check(lib_file: Path, ck: str, cells: list, point=OFFGRID, workers=None) -> list:
-    """Re-simulate every arc at an off-grid (slew, load) and compare with the table's bilinear
-    interpolation: [(cell, table, lib, sim, relative error)]."""
-    text = Path(lib_file).read_text()
+def offgrid_sim(ck: str, cells: list, point=OFFGRID, workers=None) -> dict:
+    """Simulate every cell's arcs at an off-grid (input transition ns, load pF): cell -> values."""
     decks = {f"og_{c}_{ck}": timing_deck(c, ck, point[0], [point[1]]) for c in cells}
     res = spice.run_many(decks, RUN / "offgrid", workers, quiet=True)
+    return {c: timing_parse(c, ck, point[0], [point[1]], res[f"og_{c}_{ck}"])[0] for c in cells}
+
+
+def offgrid_compare(text: str, sims: dict, point=OFFGRID) -> list:
+    """[(cell, table, bilinear value from the Liberty text, simulated, relative error)]"""
     out = []
-    for c in cells:
-        sim = timing_parse(c, ck, point[0], [point[1]], res[f"og_{c}_{ck}"])[0]
+    for c, sim in sims.items():
         tabs = read_tables(text, c)
         for t in TABLES:
             lib = bilinear(*tabs[t], *point)
             out.append((c, t, lib, sim[t], abs(lib - sim[t]) / sim[t]))
     return out
+
+
+def offgrid_check(lib_file: Path, ck: str, cells: list, point=OFFGRID, workers=None,
+                  limit: float = 0.10) -> list:
+    """The failing rows (relative error above `limit`) of offgrid_compare on a Liberty file."""
+    rows = offgrid_compare(Path(lib_file).read_text(), offgrid_sim(ck, cells, point, workers), point)
+    return [r for r in rows if r[4] > limit]
 
 
 def main(argv=None):

@@ -1,18 +1,154 @@
-"""Electrical checks after extraction (filled in from zistack.char)."""
+"""Electrical checks after extraction, for the grader: the submission is extracted with
+klayout-pex (zistack.char.extract) into its run folder, and the project's own decks
+(zistack.char.logic, zistack.char.measure, zistack.bench.powerup) run on that netlist.
+The reference cell's figures come from the same decks on its own extraction, computed once
+and kept in build/grade/ref/CELL.json (keyed by the reference netlist's content)."""
+import contextlib
+import hashlib
+import json
+import math
+
+from .. import BUILD
+from ..char import extract as X
+from ..char import logic as L
+from ..char import measure as M
+from ..char import spice
 from ..verify import VerifyError
+from .checks import Result, metric
+
+REF = BUILD / "grade" / "ref"
+LEAK_CORNERS = ("typ", "hot")      # tt 1.20 V at 25 °C and at 125 °C
 
 
-def logic(ctx):
-    raise VerifyError("logic check not wired yet")
+@contextlib.contextmanager
+def extracted_as(cell, path):
+    """Decks that read CELL's extracted netlist read `path` inside this block."""
+    old = X.OVERRIDE.get(cell)
+    X.OVERRIDE[cell] = path
+    try:
+        yield
+    finally:
+        if old is None:
+            X.OVERRIDE.pop(cell, None)
+        else:
+            X.OVERRIDE[cell] = old
 
 
-def delay(ctx):
-    raise VerifyError("delay check not wired yet")
+def submission_netlist(ctx):
+    if getattr(ctx, "_pex", None) is None:
+        out = ctx.dir / "pex"
+        try:
+            X.extract_cell(ctx.sub.cell, force=True, gds=ctx.gds, out_dir=out)
+        except X.ExtractError as e:
+            raise VerifyError(f"extraction failed: {e}") from None
+        ctx._pex = out / f"{ctx.sub.cell}.spice"
+    return ctx._pex
 
 
-def leakage(ctx):
-    raise VerifyError("leakage check not wired yet")
+# ------------------------------------------------------------------ figures of one netlist
+def figures(cell: str, netlist, run_dir) -> dict:
+    """logic verdicts (typ, slow), worst FO4 edge (typ, ns) and leakage per state (W)."""
+    kind = L.kind(cell)
+    with extracted_as(cell, netlist):
+        # decks are built inside the block, so they read the submission's netlist
+        decks = {f"logic_{k}": L.DECK[kind](cell, k) for k in ("typ", "slow")}
+        if kind == "inv":
+            decks["fo4"] = M.fo4_deck(cell, "typ")
+        if kind != "rail":
+            for k in LEAK_CORNERS:
+                decks[f"leak_{k}"] = M.leak_deck(cell, k)
+    res = spice.run_many(decks, run_dir, workers=2, quiet=True)
+    out = {"logic": {k: L.CHECK[kind](cell, k, res[f"logic_{k}"]) for k in ("typ", "slow")}}
+    if kind == "inv":
+        r = res["fo4"]
+        out["delay_ns"] = max(r.get("d1", math.nan), r.get("d2", math.nan)) * 1e9
+    if kind != "rail":
+        out["leak_W"] = {k: [p for _, p, _ in M.leak_parse(cell, res[f"leak_{k}"])]
+                         for k in LEAK_CORNERS}
+        out["states"] = [st for st, _, _ in M.leak_parse(cell, res[f"leak_{LEAK_CORNERS[0]}"])]
+    return out
 
 
-def preset(ctx):
-    raise VerifyError("preset check not wired yet")
+def reference(cell: str) -> dict:
+    X.extract_cell(cell)
+    net = X.PEX / f"{cell}.spice"
+    key = hashlib.sha1(net.read_bytes()).hexdigest()[:12]
+    cache = REF / f"{cell}.json"
+    if cache.exists():
+        d = json.loads(cache.read_text())
+        if d.get("key") == key:
+            return d
+    d = figures(cell, net, REF / "spice" / cell)
+    d["key"] = key
+    REF.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps(d, indent=1) + "\n")
+    return d
+
+
+def submission(ctx) -> dict:
+    if getattr(ctx, "_fig", None) is None:
+        ctx._fig = figures(ctx.sub.cell, submission_netlist(ctx), ctx.dir / "spice")
+    return ctx._fig
+
+
+# ------------------------------------------------------------------ the checks
+def logic(ctx) -> Result:
+    f = submission(ctx)["logic"]
+    bad = []
+    for k, v in f.items():
+        if not v["pass"]:
+            bad += [f"{k}: {c['check']} = {c.get('value_V', c.get('value_A', c.get('value')))} "
+                    f"(want {c.get('limit', '')})" for c in v["checks"] if not c["pass"]]
+    if bad:
+        return Result(False, "; ".join(bad), 0.0)
+    return Result(True, f"{ctx.sub.ref.function or 'DC test'} holds at tt 1.20 V 25 °C and ss 1.08 V 125 °C")
+
+
+def delay(ctx) -> Result:
+    s, r = submission(ctx)["delay_ns"], reference(ctx.sub.cell)["delay_ns"]
+    if not (s == s):
+        return Result(False, "the output never switched in the FO4 bench", 0.0)
+    lim = ctx.limits.delay_ratio
+    ratio = s / r
+    ok = ratio <= lim + 1e-9
+    return Result(ok, f"worst FO4 edge {s * 1e3:.1f} ps = {ratio:.2f}x reference {r * 1e3:.1f} ps "
+                      f"(tt 1.20 V 25 °C; limit {lim}x)", metric(ratio, lim, ctx.limits.floor) if ok else 0.0)
+
+
+def leakage(ctx) -> Result:
+    s, r = submission(ctx), reference(ctx.sub.cell)
+    lim = ctx.limits.leakage_ratio
+    worst, where = 0.0, ""
+    for k in LEAK_CORNERS:
+        for st, ps, pr in zip(s["states"], s["leak_W"][k], r["leak_W"][k]):
+            ratio = ps / pr
+            if ratio > worst:
+                worst, where = ratio, f"{k} {_state(st)}: {ps * 1e12:.1f} pW vs {pr * 1e12:.1f} pW"
+    ok = worst <= lim + 1e-9
+    return Result(ok, f"worst state {worst:.2f}x reference ({where}; limit {lim}x)",
+                  metric(worst, lim, ctx.limits.floor) if ok else 0.0)
+
+
+def preset(ctx) -> Result:
+    from ..bench import common, powerup
+    from ..bench.dut import from_extracted
+    d = from_extracted(ctx.sub.cell, submission_netlist(ctx))
+    decks = {f"preset_{r}": powerup.deck([d], "tt", r, f"preset_{r}.dat") for r in ("1ns", "1us")}
+    res = spice.run_many(decks, ctx.dir / "spice" / "preset", workers=2, quiet=True)
+    v, bad = common.VDD, []
+    for name, out in res.items():
+        for a in (0, 1):
+            x = powerup.inst_name(d.name, a)
+            for k, (hi, lo) in enumerate(d.pairs):
+                vh, vl = out.get(f"{x}_{k}_hi", math.nan), out.get(f"{x}_{k}_lo", math.nan)
+                if not (vh >= 0.9 * v and vl <= 0.1 * v):
+                    bad.append(f"{name.split('_')[1]} ramp, A={a}: {hi}={vh:.2f} V {lo}={vl:.2f} V")
+    if not d.pairs:
+        return Result(False, "no Vp/Vn latch pair found in the extracted netlist", 0.0)
+    if bad:
+        return Result(False, "latch does not preset: " + "; ".join(bad), 0.0)
+    return Result(True, f"{len(d.pairs)} latch pair(s) preset high/low on 1 ns and 1 µs VDD ramps (tt)")
+
+
+def _state(st: dict) -> str:
+    return ",".join(f"{p}={v}" for p, v in st.items()) or "static"

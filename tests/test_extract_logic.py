@@ -1,0 +1,66 @@
+"""Extraction (klayout-pex 2.5D, CC) and logic after extraction (zistack.char.extract, .logic).
+
+Every cell is extracted (LVS-matched against its CDL by kpex's deck), the netlist uses the kit's
+LV device names, the ports are the catalogue's; ngspice on the extracted netlist gives the
+cell's function with full-swing levels for every input state at mos_tt 1.20 V 25 °C and
+mos_ss 1.08 V 125 °C (ties: level and 10 µA load; tap/fill: DC rail current).
+Prerequisites (PDK_ROOT, ngspice, python3.12 for .venv312) are required: a missing one fails.
+"""
+import pytest
+
+from zistack.cells import CELLS
+from zistack.char import extract, logic
+from zistack.char.netlist import cell_cdl
+
+WORKERS = 2
+CELL_NAMES = sorted(CELLS)
+
+
+@pytest.fixture(scope="module")
+def pex():
+    return extract.extract_all(CELL_NAMES, WORKERS, quiet=True)
+
+
+@pytest.fixture(scope="module")
+def lg(pex):
+    return logic.run(CELL_NAMES, ["typ", "slow"], WORKERS, quiet=True)
+
+
+@pytest.mark.parametrize("cell", CELL_NAMES)
+def test_extracted(pex, cell):
+    r = pex[cell]
+    assert r["lvs"] == "match"
+    assert r["engine"] == "2.5D" and r["mode"] == "CC"
+    sch = cell_cdl(cell)
+    assert len(r["devices"]) == len(sch.devices)
+    assert {d["model"] for d in r["devices"]} <= {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert set(sch.ports) <= set(r["ports"]) <= set(sch.ports) | {"SUB"}
+    # extracted widths equal the schematic's, device by device (as multisets per polarity)
+    for pol in ("nmos", "pmos"):
+        ew = sorted(round(float(d["w"]) * 1e9) for d in r["devices"] if pol in d["model"])
+        sw = sorted(round(d.params["w"] * 1e9) for d in sch.devices if pol in d.model)
+        assert ew == sw, f"{cell} {pol} widths {ew} != schematic {sw}"
+    # netlist file readable, named after the schematic nets
+    ports, text = extract.read_pex(cell)
+    assert "$" not in text
+    assert "\nC1 " in text, f"{cell}: no parasitic capacitor in the extracted netlist"
+
+
+def test_extraction_is_reproducible(pex):
+    """Re-extracting a x4 cell (two identical units that LVS may match either way) gives the
+    same bytes."""
+    cell = "zs_txstc_4"
+    before = (extract.PEX / f"{cell}.spice").read_bytes()
+    extract.extract_cell(cell, force=True)
+    assert (extract.PEX / f"{cell}.spice").read_bytes() == before
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("cell", CELL_NAMES)
+def test_logic_after_extraction(lg, cell, corner):
+    r = lg[cell][corner]
+    bad = [c for c in r["checks"] if not c["pass"]]
+    assert r["checks"], f"{cell} {corner}: no checks ran"
+    assert not bad, f"{cell} {corner}: " + "; ".join(
+        f"{c['check']}: {c.get('value_V', c.get('value_A', c.get('value')))} (limit {c.get('limit')})"
+        for c in bad)
