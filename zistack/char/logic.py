@@ -65,7 +65,7 @@ def deck_inv(cell: str, ck: str) -> str:
         lines += [f"Va{s0} a{s0} 0 PWL({pwl})", d.inst(f"Xp{s0}", **{a: f"a{s0}", y: f"y{s0}", "VDD": "vdd", "VSS": "vss"}),
                   load.inst(f"Xl{s0}", A=f"y{s0}", Y=f"nl{s0}", VDD="vdd", VSS="vss")]
     tend = t0 + 2 * T_HOLD + T_HOLD
-    ctl = [".control", "set noaskquit"]
+    ctl = [".control", "set noaskquit", "set num_threads=1"]
     for k, st in enumerate(states(cell)):
         ctl += [f"alter Vadc dc = {fmt(st[a] * v)}", "op", f"let dy{k} = v(ydc)",
                 f"echo RESULT dc{k} $&dy{k}"]
@@ -119,7 +119,7 @@ def deck_tie(cell: str, ck: str) -> str:
              d.inst("Xl", **{o: "lo", "VDD": "vdd2", "VSS": "vss"}), iload,
              d.inst("Xf", **{o: "fo", "VDD": "vdd3", "VSS": "vss"}), f"Vf fo 0 {fmt(vforce)}",
              d.inst("Xr", **{o: "ru", "VDD": "vdd4", "VSS": "vss"}),
-             ".control", "set noaskquit", "op",
+             ".control", "set noaskquit", "set num_threads=1", "op",
              "let vun = v(un)", "let vlo = v(lo)", "let idrv = abs(i(vf))", "let iq = -i(vdd)",
              "echo RESULT unloaded $&vun loaded $&vlo idrive $&idrv iq $&iq",
              f"tran 1n {fmt(T_RAMP + 200e-9)}",
@@ -148,7 +148,7 @@ def deck_rail(cell: str, ck: str) -> str:
     lines = [header(c, [d], f"tap/fill DC test after extraction: {cell}"),
              ".options rshunt=1e15", f"Vdd vdd 0 {fmt(c.vdd)}", "Vss vss 0 0",
              d.inst("Xd", VDD="vdd", VSS="vss"),
-             ".control", "set noaskquit", "op", "let idd = -i(vdd)", "echo RESULT idd $&idd",
+             ".control", "set noaskquit", "set num_threads=1", "op", "let idd = -i(vdd)", "echo RESULT idd $&idd",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -38,7 +38,7 @@ def timing_deck(cell: str, ck: str, slew_ns: float, loads_pf: list) -> str:
     tr, t2, tend = times(slew_ns)
     lines = [header(c, [d], f"NLDM timing of {cell} (extracted), input transition {fmt(slew_ns)} ns,"
                             f" loads {', '.join(fmt(x) for x in loads_pf)} pF"), OPTIONS]
-    ctl = [".control", "set noaskquit", f"tran {TSTEP} {fmt(tend)}"]
+    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran {TSTEP} {fmt(tend)}"]
     vh, v20, v80 = v / 2, 0.2 * v, 0.8 * v
     for j, cl in enumerate(loads_pf):
         lines += [f"Vdd{j} vdd{j} 0 {fmt(v)}",
@@ -111,7 +111,7 @@ def leak_deck(cell: str, ck: str) -> str:
         else:
             nets[p] = f"out_{p.lower()}"          # outputs left open
     lines += [d.inst("Xd", **nets), d.nodesets("Xd", v)]
-    ctl = [".control", "set noaskquit"]
+    ctl = [".control", "set noaskquit", "set num_threads=1"]
     sts = states(cell) if not d.kit else [{p: k} for p in pins for k in (0, 1)] or [{}]
     for k, st in enumerate(sts):
         for p, val in st.items():
@@ -163,7 +163,7 @@ def fo4_deck(cell: str, ck: str) -> str:
         if ns:
             lines.append(ns)
     vh = fmt(v / 2)
-    ctl = [".control", "set noaskquit", f"tran 10p {fmt(tend)}",
+    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran 10p {fmt(tend)}",
            f"meas tran d1 trig v(a) val={vh} cross=1 targ v(y) val={vh} cross=1",
            f"meas tran d2 trig v(a) val={vh} cross=2 targ v(y) val={vh} cross=2",
            "echo RESULT d1 $&d1 d2 $&d2", ".endc", ".end"]

@@ -36,4 +36,8 @@ The picture and the PDF page (`build/datasheets/zs_fill_1.pdf`) are build produc
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 0
+
+No timing arcs (no signal input).

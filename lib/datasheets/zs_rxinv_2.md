@@ -41,4 +41,19 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.04u l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 56.165
+
+| state (when) | leakage |
+|---|---|
+| `!A&Y` | 37.6674 |
+| `A&!Y` | 74.6625 |
+
+Input capacitance (unit 1pf): A 0.0038417
+
+Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
+
+| arc | sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| A → Y | negative_unate | 0.122 | 0.1076 | 0.1101 | 0.08117 |

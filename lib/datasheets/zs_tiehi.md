@@ -40,4 +40,8 @@ MPH L_HI XH VDD VDD sg13_lv_pmos m=1 w=620.00n l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 9.17822
+
+No timing arcs (no signal input).

@@ -40,4 +40,8 @@ MNL L_LO XL VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 9.78744
+
+No timing arcs (no signal input).

@@ -41,4 +41,19 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=580.00n l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 30.7351
+
+| state (when) | leakage |
+|---|---|
+| `!A&Y` | 18.869 |
+| `A&!Y` | 42.6011 |
+
+Input capacitance (unit 1pf): A 0.00225896
+
+Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
+
+| arc | sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| A → Y | negative_unate | 0.1777 | 0.1518 | 0.1876 | 0.1405 |

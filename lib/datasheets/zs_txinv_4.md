@@ -43,4 +43,19 @@ MP1 Y A VDD VDD sg13_lv_pmos m=1 w=1.16u l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 127.162
+
+| state (when) | leakage |
+|---|---|
+| `!A&Y` | 87.0635 |
+| `A&!Y` | 167.26 |
+
+Input capacitance (unit 1pf): A 0.00845046
+
+Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
+
+| arc | sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| A → Y | negative_unate | 0.08218 | 0.0744 | 0.05855 | 0.04497 |

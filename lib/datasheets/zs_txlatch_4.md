@@ -47,4 +47,19 @@ MN21 VN1 VP1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 224.771
+
+| state (when) | leakage |
+|---|---|
+| `!A&Y` | 184.673 |
+| `A&!Y` | 264.869 |
+
+Input capacitance (unit 1pf): A 0.0085829
+
+Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
+
+| arc | sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| A → Y | negative_unate | 0.1188 | 0.09557 | 0.108 | 0.06977 |

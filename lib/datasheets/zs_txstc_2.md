@@ -47,4 +47,19 @@ MN2 VN TH VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 131.351
+
+| state (when) | leakage |
+|---|---|
+| `!A&Y` | 111.302 |
+| `A&!Y` | 151.4 |
+
+Input capacitance (unit 1pf): A 0.0042878
+
+Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
+
+| arc | sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| A → Y | negative_unate | 0.1881 | 0.1427 | 0.2 | 0.1274 |

@@ -55,4 +55,19 @@ MN21 VN1 TH1 VSS VSS sg13_lv_nmos m=1 w=800.00n l=130.00n ng=1
 
 ## Characterization
 
-timing: not characterized yet (make liberty)
+Characterized at the typical corner, 1.20 V, 25 °C (lib/zistack_typ_1p20V_25C.lib).
+
+Leakage (unit 1pW): cell_leakage_power 262.702
+
+| state (when) | leakage |
+|---|---|
+| `!A&Y` | 222.604 |
+| `A&!Y` | 302.801 |
+
+Input capacitance (unit 1pf): A 0.00856819
+
+Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
+
+| arc | sense | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| A → Y | negative_unate | 0.12 | 0.09672 | 0.1072 | 0.06952 |
