@@ -15,7 +15,7 @@ timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
 .PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases \
-	views lef verilog cdl datasheets views-check benches sizing area erc block
+	views lef verilog cdl datasheets views-check benches sizing area erc block venv312
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
@@ -39,6 +39,11 @@ venv: .venv/.stamp
 
 GDS     = $(addprefix $(B)/gds/,$(addsuffix .gds,$(CELLS)))
 layout: $(GDS)
+
+# klayout-pex needs Python 3.12: its own venv, pinned by requirements312.txt
+venv312: .venv312/.stamp
+.venv312/.stamp: requirements312.txt
+	@$(PY) -m zistack.char.extract --setup
 
 drc: $(B)/verify/zs_abut.drc.json
 lvs: $(addprefix $(B)/verify/,$(addsuffix .lvs.json,$(CELLS)))
@@ -80,9 +85,9 @@ summary: venv
 	@$(PY) -m zistack.verify.summary
 
 # the grader on every reference cell (per-lab score table), and on every case in tests/cases
-grade: venv layout
+grade: venv venv312 layout
 	@$(PY) -m zistack.grade.cases --jobs $(JOBS) --references
-grade-cases: venv layout
+grade-cases: venv venv312 layout
 	@$(call timed,grade,$(PY) -m zistack.grade.cases --jobs $(JOBS))
 
 # reports/sizing.md (schematic-level ngspice runs behind the sizes) and reports/area.md

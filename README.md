@@ -14,6 +14,27 @@ make test     # sets up .venv, runs the same stages, then the test suite (pytest
 `make help` lists the single stages. Every stage prints its wall time (`[time] ...`); build
 products go to `build/` (git-ignored). CI (`.ci/run`) runs `make test`.
 
+| command | what it does |
+|---|---|
+| `make layout` | draws every cell: `build/gds/<cell>.gds` |
+| `make drc` | one kit DRC run (full rule set) over every cell alone plus the abutment array |
+| `make lvs`, `make erc`, `make xor` | kit LVS against `schematics/`, the cell ERC, the no-kit-twin XOR |
+| `make views` / `make views-check` | LEF, Verilog, CDL, datasheets in `lib/` (regenerate / compare) |
+| `python -m zistack.char.extract`, `...char.logic`, `...char.liberty` | klayout-pex extraction (its own Python 3.12 venv), logic after extraction, Liberty at three corners |
+| `make grade` | the grader on every reference cell, with the per-lab score table |
+| `make grade-cases` | the grader on every submission in `tests/cases/` |
+| `make sizing`, `make area`, `make benches`, `make block` | `reports/sizing.md`, `area.md`, `powerup.md` + `cdm.md`, `block.md` |
+
+### Grading a submission
+
+```sh
+bin/zistack grade my_cell.gds [--cell NAME] [--json OUT.json]     # or: .venv/bin/python -m zistack.grade
+```
+It finds the lab from the top cell's name, runs the lab's checks in order (DRC alone and
+abutted, LVS, ERC, logic after extraction at tt and ss, delay, area, leakage, latch preset),
+prints each with its reason and the score, and exits 0 (all pass), 1 (a check failed) or 2
+(bad input). Handouts and limits: `labs/lab1` … `labs/lab5`.
+
 ## Layout of the repository
 
 | path | what it holds |
@@ -24,7 +45,13 @@ products go to `build/` (git-ignored). CI (`.ci/run`) runs `make test`.
 | `zistack/cells/` | one generator per family (`row.py` frame, `mosrow.py` MOS rows, `tap.py`, `fill.py`, `inverter.py`); `__init__.py` is the catalogue: one definition per cell |
 | `zistack/verify/` | `drc.py`, `lvs.py` (kit decks), `connect.py` (cells without devices), `xor.py` (no kit twin), `abut.py` (abutment array), `batch_drc.py` (one DRC run: every cell alone + the array), `check.py`, `summary.py` |
 | `schematics/` | hand-written reference CDL, one `.SUBCKT` per cell, same name as the GDS top cell |
-| `tests/` | pytest: rule table against the kit decks, template against the kit, cells, damage tests |
+| `zistack/views/`, `zistack/char/` | LEF/Verilog/CDL/datasheet generators; extraction, logic, Liberty, sizing, leakage |
+| `zistack/grade/`, `labs/` | the grader and the lab handouts with their limits |
+| `zistack/bench/`, `benches/` | power-up, fmax and CDM-like benches |
+| `block/`, `zistack/block/` | the OpenROAD block that uses every cell, its testbench and runner |
+| `lib/` | committed views: `zistack.lef`, `zistack.v`, `zistack.cdl`, `zistack_*.lib`, `datasheets/` |
+| `reports/` | sizing, area, leakage, power-up/fmax, CDM-like, block |
+| `tests/`, `tests/cases/` | pytest; graded submissions (scripts that draw them) |
 
 ## Cells
 
