@@ -103,26 +103,6 @@ def xref_names(lvsdb: Path, cell: str) -> dict:
             la, sb = np_.first(), np_.second()
             if la is not None and sb is not None:
                 out[la.expanded_name()] = sb.expanded_name()
-    return canonical_units(out)
-
-
-def canonical_units(names: dict) -> dict:
-    """Identical units (VP0/VN0 ... and VP1/VN1 ... of an x4 cell) match either way round in LVS;
-    number them by their layout net ids instead, so that the netlist does not depend on the
-    matcher's choice."""
-    units = {}
-    for lay, sch in names.items():
-        m = re.fullmatch(r"([A-Za-z_]+?)(\d+)", sch)
-        if lay.startswith("$") and m:
-            units.setdefault(m.group(2), []).append(int(lay[1:]) if lay[1:].isdigit() else 0)
-    if len(units) < 2:
-        return names
-    order = sorted(units, key=lambda k: min(units[k]))
-    remap = {old: sorted(units, key=int)[i] for i, old in enumerate(order)}
-    out = {}
-    for lay, sch in names.items():
-        m = re.fullmatch(r"([A-Za-z_]+?)(\d+)", sch)
-        out[lay] = m.group(1) + remap[m.group(2)] if lay.startswith("$") and m else sch
     return out
 
 
@@ -136,8 +116,34 @@ def _join(text: str) -> list[str]:
     return lines
 
 
+def canonical_units(raw: str, names: dict) -> dict:
+    """Identical units (VP0/VN0 ... and VP1/VN1 ... of an x4 cell) match either way round in LVS,
+    and the layout net numbers change from run to run. Number the units in the order in which
+    their nets first appear in kpex's device list (which follows the layout), so that the
+    netlist does not depend on the matcher's choice."""
+    order = []
+    for line in _join(raw):
+        w = line.split()
+        if w and w[0].upper().startswith("X"):
+            for t in w[1:5]:
+                sch = names.get(t.replace("\\$", "$"), "")
+                m = re.fullmatch(r"([A-Za-z_]+?)(\d+)", sch)
+                if t.replace("\\$", "$").startswith("$") and m and m.group(2) not in order:
+                    order.append(m.group(2))
+    if len(order) < 2:
+        return names
+    remap = {old: new for old, new in zip(order, sorted(order, key=int))}
+    out = {}
+    for lay, sch in names.items():
+        m = re.fullmatch(r"([A-Za-z_]+?)(\d+)", sch)
+        out[lay] = m.group(1) + remap[m.group(2)] if lay.startswith("$") and m and \
+            m.group(2) in remap else sch
+    return out
+
+
 def clean(raw: str, cell: str, names: dict) -> tuple[str, dict]:
     """ngspice-safe netlist text and a summary (devices, caps per net)."""
+    names = canonical_units(raw, names)
     def net(tok: str) -> str:
         t = tok.replace("\\$", "$")
         if t in ("VSUBS", "sub!"):

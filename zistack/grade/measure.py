@@ -4,6 +4,7 @@ klayout-pex (zistack.char.extract) into its run folder, and the project's own de
 The reference cell's figures come from the same decks on its own extraction, computed once
 and kept in build/grade/ref/CELL.json (keyed by the reference netlist's content)."""
 import contextlib
+import fcntl
 import hashlib
 import json
 import math
@@ -70,6 +71,15 @@ def figures(cell: str, netlist, run_dir) -> dict:
 
 
 def reference(cell: str) -> dict:
+    """The reference's figures; one process at a time per cell (graded cases run in parallel
+    and several may share a reference)."""
+    REF.mkdir(parents=True, exist_ok=True)
+    with open(REF / f"{cell}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _reference(cell)
+
+
+def _reference(cell: str) -> dict:
     X.extract_cell(cell)
     net = X.PEX / f"{cell}.spice"
     key = hashlib.sha1(net.read_bytes()).hexdigest()[:12]
