@@ -14,7 +14,7 @@ CELLS   = $(shell $(PY) -m zistack.cells)
 timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
-.PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases \
+.PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases grade-others \
 	views lef verilog cdl datasheets views-check benches sizing area erc block venv312
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
@@ -24,6 +24,7 @@ all: venv
 	@$(call timed,erc,$(SUB) erc)
 	@$(call timed,xor,$(SUB) xor)
 	@$(call timed,views,$(SUB) views-check)
+	@$(call timed,grade,$(SUB) grade)
 	@$(SUB) summary
 
 help:
@@ -89,6 +90,8 @@ grade: venv venv312 layout
 	@$(PY) -m zistack.grade.cases --jobs $(JOBS) --references
 grade-cases: venv venv312 layout
 	@$(call timed,grade,$(PY) -m zistack.grade.cases --jobs $(JOBS))
+grade-others: venv venv312 layout
+	@$(call timed,cases,$(PY) -m zistack.grade.cases --jobs $(JOBS) --others)
 
 # reports/sizing.md (schematic-level ngspice runs behind the sizes) and reports/area.md
 sizing: venv
@@ -106,7 +109,7 @@ block: venv layout
 	@mkdir -p $(B); $(call timed,block,block/run.sh --cores $(JOBS))
 
 test: all
-	@$(SUB) grade-cases
+	@$(SUB) grade-others
 	@$(call timed,pytest,$(PY) -m pytest -q tests)
 
 template: venv

@@ -85,9 +85,13 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=os.cpu_count())
     ap.add_argument("--references", action="store_true",
                     help="grade only the reference cells and print the per-lab score table")
+    ap.add_argument("--others", action="store_true",
+                    help="grade only the cases that are not reference cells (after --references)")
     a = ap.parse_args(argv)
     cases = load_cases()
-    names = a.names or sorted(n for n in cases if not a.references or n.startswith("ref_"))
+    names = a.names or sorted(n for n in cases
+                              if (not a.references or n.startswith("ref_"))
+                              and (not a.others or not n.startswith("ref_")))
     unknown = [n for n in names if n not in cases]
     if unknown:
         print(f"error: unknown case(s) {unknown}; known: {sorted(cases)}", file=sys.stderr)

@@ -1,0 +1,69 @@
+"""The grader's metric checks and the batched DRC's attribution, on synthetic figures.
+
+A leakage-over-limit submission cannot be drawn LVS-clean: the extracted netlist holds the
+same devices (W, L) as the reference, and layout-only changes (diffusion area, wiring) move
+the extracted standby leakage by well under 1 % (near_slower: 1.00x). So the leakage check's
+failure path is tested here on figures, as is the score curve of every metric check."""
+from types import SimpleNamespace
+
+import klayout.db as db
+import klayout.rdb as rdb
+import pytest
+
+from zistack.grade import measure
+from zistack.grade.checks import metric
+from zistack.grade.limits import load
+from zistack.verify.batch_drc import attribute
+
+
+def test_metric_curve():
+    assert metric(1.0, 1.25, 0.5) == 1.0
+    assert metric(0.8, 1.25, 0.5) == 1.0
+    assert metric(1.25, 1.25, 0.5) == pytest.approx(0.5)
+    assert metric(1.125, 1.25, 0.5) == pytest.approx(0.75)
+    assert metric(1.26, 1.25, 0.5) == 0.0
+
+
+def _ctx(lab):
+    return SimpleNamespace(sub=SimpleNamespace(cell="zs_rxinv_1", ref=None), limits=load(lab))
+
+
+def _figs(scale):
+    st = [{"A": 0}, {"A": 1}]
+    return {"states": st, "leak_W": {k: [40e-12 * scale, 80e-12 * scale] for k in measure.LEAK_CORNERS},
+            "delay_ns": 0.05 * scale}
+
+
+@pytest.mark.parametrize("scale,passed", [(1.0, True), (1.4, True), (1.6, False)])
+def test_leakage_check_against_reference(monkeypatch, scale, passed):
+    ctx = _ctx(2)
+    monkeypatch.setattr(measure, "submission", lambda c: _figs(scale))
+    monkeypatch.setattr(measure, "reference", lambda cell: _figs(1.0))
+    r = measure.leakage(ctx)
+    assert r.passed is passed
+    assert f"{scale:.2f}x" in r.detail
+    assert (r.share == 1.0) if scale == 1.0 else (r.share < 1.0)
+
+
+@pytest.mark.parametrize("scale,passed", [(1.0, True), (1.1, True), (1.2, False)])
+def test_delay_check_against_reference(monkeypatch, scale, passed):
+    ctx = _ctx(2)
+    monkeypatch.setattr(measure, "submission", lambda c: _figs(scale))
+    monkeypatch.setattr(measure, "reference", lambda cell: _figs(1.0))
+    assert measure.delay(ctx).passed is passed
+
+
+def test_batch_drc_attributes_each_item_to_its_cell(tmp_path):
+    rep = rdb.ReportDatabase("t")
+    top = rep.create_cell("TOP")
+    cat = rep.create_category("M1.b")
+    for box in (db.DBox(1, 1, 1.2, 1.2), db.DBox(12, 1, 12.2, 1.2), db.DBox(50, 50, 50.1, 50.1)):
+        item = rep.create_item(top.rdb_id(), cat.rdb_id())
+        item.add_value(box)
+    path = tmp_path / "r.lyrdb"
+    rep.save(str(path))
+    boxes = {"a": db.DBox(0, 0, 5, 5), "b": db.DBox(10, 0, 15, 5)}
+    counts = attribute(path, boxes)
+    assert counts["a"] == {"M1.b": 1}
+    assert counts["b"] == {"M1.b": 1}
+    assert counts["unplaced"] == {"M1.b": 1}

@@ -7,8 +7,8 @@ taught as graded labs.
 On a fresh machine (with the kit at `$PDK_ROOT/ihp-sg13g2` and `$PYTHON_EXE` as set up there):
 
 ```sh
-make          # sets up .venv, builds every reference cell and verifies it, prints a summary
-make test     # sets up .venv, runs the same stages, then the test suite (pytest)
+make          # sets up the venvs, builds every reference cell with its views, verifies and grades it, prints a summary
+make test     # the same, then the graded cases in tests/cases and the test suite (pytest)
 ```
 
 `make help` lists the single stages. Every stage prints its wall time (`[time] ...`); build
