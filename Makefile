@@ -15,7 +15,8 @@ timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 	printf '[time] %-8s %6.1f s\n' '$(1)' "$$(awk "BEGIN{print $$(date +%s.%N) - $$t0}")" | tee -a $(B)/times.txt; exit $$rc
 
 .PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases grade-others \
-	views lef verilog cdl datasheets views-check benches sizing area erc block venv312
+	views lef verilog cdl datasheets views-check benches sizing area erc block venv312 \
+	extract logic liberty leakage
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
@@ -24,6 +25,7 @@ all: venv
 	@$(call timed,erc,$(SUB) erc)
 	@$(call timed,xor,$(SUB) xor)
 	@$(call timed,views,$(SUB) views-check)
+	@$(call timed,logic,$(SUB) logic)
 	@$(call timed,grade,$(SUB) grade)
 	@$(SUB) summary
 
@@ -92,6 +94,16 @@ grade-cases: venv venv312 layout
 	@$(call timed,grade,$(PY) -m zistack.grade.cases --jobs $(JOBS))
 grade-others: venv venv312 layout
 	@$(call timed,cases,$(PY) -m zistack.grade.cases --jobs $(JOBS) --others)
+
+# extraction (klayout-pex), logic after extraction, Liberty at three corners, leakage report
+extract: venv venv312 layout
+	@$(call timed,extract,$(PY) -m zistack.char.extract --workers $(JOBS))
+logic: extract
+	@$(call timed,logic,$(PY) -m zistack.char.logic --workers $(JOBS))
+liberty: extract
+	@$(call timed,liberty,$(PY) -m zistack.char.liberty --corner all --workers $(JOBS))
+leakage: extract
+	@$(call timed,leakage,$(PY) -m zistack.char.leakage --workers $(JOBS))
 
 # reports/sizing.md (schematic-level ngspice runs behind the sizes) and reports/area.md
 sizing: venv

@@ -24,7 +24,6 @@ cell, both edges); the processes run in parallel.
 """
 import argparse
 import json
-import math
 import re
 import sys
 import time
@@ -34,7 +33,7 @@ from .. import BUILD, ROOT, kit
 from ..cells import CELLS
 from . import extract, spice
 from .bench import CORNERS, LIB_CORNERS, evaluate, fmt, input_pins, output_pin, when
-from .measure import leak_deck, leak_parse, leak_states, timing_deck, timing_parse
+from .measure import leak_deck, leak_parse, timing_deck, timing_parse
 
 LIB = ROOT / "lib"
 RUN = BUILD / "char" / "liberty"

@@ -41,7 +41,9 @@ def prepare(run_dir: Path) -> Path:
     src = kit.kit_root() / "libs.tech/ngspice/.spiceinit"
     if not src.is_file():
         raise SpiceError(f"the kit has no {src}")
-    shutil.copyfile(src, run_dir / ".spiceinit")
+    # the kit's init, plus one OpenMP thread per ngspice: ngspice ignores OMP_NUM_THREADS, and
+    # several ngspice processes with spinning threads each run 10-25x slower
+    (run_dir / ".spiceinit").write_text(src.read_text().rstrip("\n") + "\nset num_threads=1\n")
     return run_dir
 
 
