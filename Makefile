@@ -30,9 +30,10 @@ all: venv
 	@$(SUB) summary
 
 help:
-	@echo "make          build every reference cell and verify it (DRC, LVS, XOR, abutment), print a summary"
-	@echo "make test     the same, then the test suite (pytest)"
-	@echo "make layout|drc|lvs|xor|summary   one stage (drc includes the abutment array);  make template   re-measure the kit"
+	@echo "make             build every cell, check its views, DRC/LVS/ERC/XOR, logic after extraction, grade every reference"
+	@echo "make test        the same, then the other graded cases and pytest"
+	@echo "stages: layout drc lvs erc xor views views-check extract logic liberty leakage grade grade-cases"
+	@echo "        sizing area benches block template summary clean   (FORCE=--force to rewrite committed views)"
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
