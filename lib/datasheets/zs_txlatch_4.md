@@ -56,7 +56,7 @@ Leakage (unit 1pW): cell_leakage_power 224.771
 | `!A&Y` | 184.673 |
 | `A&!Y` | 264.869 |
 
-Input capacitance (unit 1pf): A 0.0085829
+Input capacitance (unit 1pf): A 0.00856088
 
 Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
 

@@ -64,7 +64,7 @@ Leakage (unit 1pW): cell_leakage_power 262.702
 | `!A&Y` | 222.604 |
 | `A&!Y` | 302.801 |
 
-Input capacitance (unit 1pf): A 0.00856819
+Input capacitance (unit 1pf): A 0.00854128
 
 Delay and transition (unit 1ns) at the 2nd slew index (input transition 0.0966 ns) and the 2nd load index (output load 0.0234 pf):
 
