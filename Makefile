@@ -8,7 +8,7 @@ JOBS   ?= $(shell nproc)
 SUB    := $(MAKE) --no-print-directory -j$(JOBS)
 B      := build
 # cell list from the catalogue (evaluated once the venv exists)
-CELLS   = $(shell $(PY) -m zistack.cells)
+CELLS   = $(shell $(PY) -m zistack.cells 2>/dev/null)
 
 # run a stage and print its wall time: $(call timed,NAME,COMMAND)
 timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
