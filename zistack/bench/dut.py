@@ -21,7 +21,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import BUILD
-from ..char.netlist import KIT_MOS, SCHEMATICS, cell_cdl, si, to_ngspice
+from ..char.netlist import logical_lines, KIT_MOS, SCHEMATICS, cell_cdl, si, to_ngspice
 
 PEX = BUILD / "pex"
 PORTS = ("A", "Y", "VDD", "VSS")
@@ -100,17 +100,6 @@ def from_schematic(cell: str) -> Dut:
     return dut
 
 
-def _lines(text: str) -> list:
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and out:
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
 
 
 def _safe(net: str) -> str:
@@ -122,7 +111,7 @@ def from_extracted(cell: str, path: Path) -> Dut:
     """Parse a klayout-pex (or magic) netlist: `.subckt cell ports`, MOS as M or X lines with
     a kit model, R and C elements; everything else inside the subckt is refused."""
     path = Path(path)
-    lines = _lines(path.read_text())
+    lines = logical_lines(path.read_text())
     body, ports, inside = [], None, False
     for ln in lines:
         w = ln.split()

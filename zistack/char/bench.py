@@ -8,9 +8,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit
+
 from ..cells import CELLS
 from .extract import read_pex
+from .netlist import kit_ports
 
 
 @dataclass(frozen=True)
@@ -43,12 +44,6 @@ def corner(key: str) -> Corner:
 
 
 # ------------------------------------------------------------------------ devices under test
-def kit_ports(name: str) -> list:
-    text = (kit.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
-    if not m:
-        raise ValueError(f"the kit's sg13g2_stdcell.spice has no .subckt {name}")
-    return m.group(1).split()
 
 
 class Dut:

@@ -49,7 +49,18 @@ class Subckt:
         return {n for d in self.devices for n in (d.d, d.g, d.s, d.b)}
 
 
-def _logical_lines(text: str):
+def kit_ports(name: str) -> list:
+    """Port order of a kit cell in the kit's sg13g2_stdcell.spice."""
+    from .. import kit
+    text = (kit.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not m:
+        raise ValueError(f"the kit's sg13g2_stdcell.spice has no .subckt {name}")
+    return m.group(1).split()
+
+
+def logical_lines(text: str):
+    """SPICE/CDL lines with comments dropped and '+' continuations joined."""
     out = []
     for raw in text.splitlines():
         s = raw.strip()
@@ -67,7 +78,7 @@ def read_cdl(path: Path, name: str | None = None) -> Subckt:
     path = Path(path)
     name = name or path.stem
     sub, inside = None, False
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         w = line.split()
         key = w[0].upper()
         if key == ".SUBCKT" and w[1] == name:

@@ -19,9 +19,9 @@ import re
 import time
 from pathlib import Path
 
-from .. import BUILD, ROOT, kit
+from .. import BUILD, ROOT
 from . import spice
-from .netlist import SCHEMATICS, Subckt, cell_cdl, to_ngspice
+from .netlist import kit_ports, SCHEMATICS, Subckt, cell_cdl, to_ngspice
 
 BENCH = ROOT / "benches" / "sizing"
 RUN = BUILD / "sizing"
@@ -58,12 +58,6 @@ def our_cells() -> list[str]:
     return [p.stem for p in sorted(SCHEMATICS.glob("zs_*.cdl")) if cell_cdl(p.stem).devices]
 
 
-def kit_ports(name: str) -> list[str]:
-    text = (kit.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
-    if not m:
-        raise ValueError(f"the kit's sg13g2_stdcell.spice has no .subckt {name}")
-    return m.group(1).split()
 
 
 class Cell:
