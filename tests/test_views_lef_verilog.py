@@ -133,7 +133,6 @@ def test_antenna_gate_area_equals_schematic(abstracts):
             assert abstracts[cd.name].diff_area[p] > 0, (cd.name, p)
 
 
-@pytest.mark.skipif(not shutil.which("openroad") or not os.path.isdir(KIT), reason="no openroad/kit")
 def test_lef_reads_in_openroad(tmp_path):
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_lef {KIT}/lef/sg13g2_tech.lef\nread_lef {KIT}/lef/sg13g2_stdcell.lef\n"
@@ -179,7 +178,6 @@ def _testbench(power: bool) -> str:
     return "\n".join(L) + "\n"
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="no iverilog")
 @pytest.mark.parametrize("power", [False, True], ids=["no_power_pins", "USE_POWER_PINS"])
 def test_verilog_simulates(tmp_path, power):
     tb = tmp_path / "tb.v"
@@ -211,7 +209,6 @@ def test_cdl_holds_every_schematic_in_order():
     assert re.findall(r"^\.SUBCKT (\S+)", text, re.M) == [cd.name for cd in catalogue()]
 
 
-@pytest.mark.skipif(not os.path.isdir(KIT), reason="no kit")
 def test_liberty_reader_and_timing_section_on_kit_lib():
     lib = liberty.read(f"{KIT}/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
     md = "\n".join(datasheet.timing_section("sg13g2_inv_1", lib))
@@ -240,7 +237,7 @@ def test_damage_pin_on_another_nets_metal(lef_text, abstracts):
 def test_testbench_catches_a_wrong_model(tmp_path):
     """The Icarus testbench fails on a model with Y = A instead of Y = !A."""
     if not shutil.which("iverilog"):
-        pytest.skip("no iverilog")
+        pytest.fail("iverilog is required and not on PATH")
     v = tmp_path / "bad.v"
     v.write_text(verilog.generate().replace("not (Y, A);", "buf (Y, A);", 1))
     tb = tmp_path / "tb.v"
