@@ -59,7 +59,9 @@ def test_abutment_array_is_clean(results):
 
 
 GENERATORS = [ROOT / "zistack" / "draw.py", *sorted((ROOT / "zistack" / "cells").glob("*.py"))]
-DEVICE_SIZE_ARGS = {"wn", "wp", "tie_wn", "tie_wp"}   # device widths are the cells' design, not layout rules
+DEVICE_SIZE_ARGS = {"wn", "wp", "tie_wn", "tie_wp", "out_wn", "out_wp"}   # device widths are the cells'
+                                  # design, not layout rules
+ELECTRICAL_CALLS = {"Shift"}      # supply voltages and input ranges of a level shifter, not geometry
 TOLERANCE_BELOW = 1e-5            # smaller floats are float-comparison tolerances, far under the grid
 
 
@@ -71,6 +73,9 @@ def test_no_layout_number_outside_the_rule_table(path):
     for node in ast.walk(tree):
         if isinstance(node, ast.keyword) and node.arg in DEVICE_SIZE_ARGS:
             allowed.add(id(node.value))
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
+                and node.func.id in ELECTRICAL_CALLS):
+            allowed.update(id(n) for n in ast.walk(node) if isinstance(n, ast.Constant))
     bad = [f"line {n.lineno}: {n.value}" for n in ast.walk(tree)
            if isinstance(n, ast.Constant) and isinstance(n.value, float) and id(n) not in allowed
            and abs(n.value) >= TOLERANCE_BELOW]

@@ -88,3 +88,19 @@ def test_wrong_lyp_layer(drc, tmp_path):
     p = _damaged(tmp_path, r'^prBoundary += \[189, 4,', "prBoundary  = [189, 0,")
     probs = check_rule_table(p, drc)
     assert len(probs) == 1 and _names(probs, "prBoundary"), probs
+
+
+def test_changed_value_metaln_loop_style(drc, tmp_path):
+    # M2.a is checked inside beol/5_17_metaln.drc's loop over Metal2..Metal5 (drc_rules['Mn_a'])
+    p = _damaged(tmp_path, r'(\[rules\."M2\.a"\]\nvalue = )0\.2', r"\g<1>0.19")
+    probs = check_rule_table(p, drc)
+    assert len(probs) == 1 and _names(probs, "M2.a"), probs
+
+
+def test_metaln_loop_outside_its_metals(drc, tmp_path):
+    p = _damaged(tmp_path, r'^\[rules\."M2\.b"\]', '[rules."M7.b"]')
+    probs = check_rule_table(p, drc)
+    assert len(probs) == 1 and _names(probs, "M7.b"), probs
+    p = _damaged(tmp_path, r'^\[rules\."M2\.b"\]', '[rules."M2.zz"]')
+    probs = check_rule_table(p, drc)
+    assert len(probs) == 1 and _names(probs, "M2.zz"), probs

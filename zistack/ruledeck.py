@@ -10,6 +10,8 @@ table's value, in one of the kit's two deck styles:
   after ``=`` in the message;
 * feol/beol style: ``.output('NAME', ...)`` plus ``drc_rules['NAME_with_dots_as_underscores']``
   in the same deck, the value coming from rule_decks/sg13g2_tech_default.json (``drc_rules``);
+* beol/5_17_metaln.drc style (one loop over Metal2..Metal5): ``.output("M#{met_no}.SUB", ...)``
+  plus ``drc_rules['Mn_SUB']``, for a table name ``M<n>.SUB`` with n in the deck's metal range;
 * entries with ``deck_text``: that text appears verbatim in the deck.
 
 A layer entry is backed when layers_def.drc defines ``VAR = get_polygons(L, D)`` (or
@@ -97,6 +99,29 @@ def _check_rule(name: str, body: dict, decks: Path, tech_rules: dict, cache: dic
             return [f"rule {name}: table value {value} but sg13g2_tech_default.json "
                     f"drc_rules[{key!r}] = {tech_rules[key]!r}"]
         return []
+
+    # feol/beol style, one loop over the metal layers (beol/5_17_metaln.drc):
+    # ``.output("M#{met_no}.a", ...)`` reading ``drc_rules['Mn_a']``, for met_no from
+    # ``metal_start_index`` over the ``mets_lay`` list
+    m = re.fullmatch(r"M(\d+)\.(\w+)", name)
+    if m:
+        n, sub = int(m.group(1)), m.group(2)
+        tmpl_re = re.compile(r"""\.output\(\s*(['"])M#\{met_no\}\.""" + re.escape(sub) + r"\1")
+        start = re.search(r"metal_start_index\s*=\s*(\d+)", text)
+        mets = re.search(r"mets_lay\s*=\s*\[([^\]]*)\]", text)
+        if tmpl_re.search(text) and start and mets:
+            first, count = int(start.group(1)), len([x for x in mets.group(1).split(",") if x.strip()])
+            if not first <= n < first + count:
+                return [f"rule {name}: {deck_rel} checks Metal{first}..{first + count - 1} only"]
+            key = f"Mn_{sub}"
+            if not re.search(r"""drc_rules\[\s*(['"])""" + re.escape(key) + r"\1\s*\]", text):
+                return [f"rule {name}: {deck_rel} outputs it but does not read drc_rules['{key}']"]
+            if key not in tech_rules:
+                return [f"rule {name}: drc_rules key {key!r} missing from sg13g2_tech_default.json"]
+            if not _same(_num(tech_rules[key]), value):
+                return [f"rule {name}: table value {value} but sg13g2_tech_default.json "
+                        f"drc_rules[{key!r}] = {tech_rules[key]!r}"]
+            return []
 
     return [f"rule {name}: {deck_rel} does not check this rule (no output for it)"]
 

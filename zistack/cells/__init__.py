@@ -10,7 +10,7 @@ The stacked header/footer devices have the input devices' size, as in the thesis
 from dataclasses import dataclass
 from typing import Callable
 
-from . import fill, inverter, stacked, tap, tie
+from . import fill, inverter, iso, shifter, stacked, tap, tie
 
 
 @dataclass(frozen=True)
@@ -24,6 +24,31 @@ class CellDef:
     family: str
     tapless: bool = False      # stands between tap cells
     has_devices: bool = True
+    iso: "Iso | None" = None   # isolation cell: which pins enable / pass data, and the clamp
+    shift: "Shift | None" = None   # level shifter: direction and the other domain's supply
+    latch: str = ""            # latching cells: the enable (transparent) condition, e.g. "!ISO";
+                               # `function` then holds while it is true and Y keeps its value
+                               # otherwise
+
+
+@dataclass(frozen=True)
+class Iso:
+    """Isolation cell: `enable` clamps the output when at `enable_level`; `clamp` is "0"
+    (AND type), "1" (OR type) or "hold" (latch: the last value is kept)."""
+    enable: str
+    data: str
+    clamp: str
+    enable_level: int = 1
+
+
+@dataclass(frozen=True)
+class Shift:
+    """Level shifter: kind "HL" (high to low) or "LH"; `other` names the supply of the
+    other domain and `other_volts` its nominal voltage; `input_volts` the input range."""
+    kind: str
+    other: str
+    other_volts: float
+    input_volts: tuple
 
 
 INV = ("A", "Y", "VDD", "VSS")
@@ -64,6 +89,29 @@ _CELLS = [
     _stack("zs_txlatch_2", 4, "latch", "latch", wn=0.80, wp=1.16),
     _stack("zs_txlatch_4", 4, "latch", "latch", wn=0.80, wp=1.16, units=2),
 ]
+# ---- issue 8: isolation cells (zistack/cells/iso.py) -- entries go here
+ISO_PINS = ("A", "ISO", "Y", "VDD", "VSS")
+
+
+def _iso(name, build, function, clamp, latch="", **kw):
+    return CellDef(name, lambda: build(name, **kw), ISO_PINS, function, "CORE", 6, "iso",
+                   iso=Iso("ISO", "A", clamp), latch=latch)
+
+
+_ISO = [
+    _iso("zs_isolo_1", iso.build_isolo, "Y = A&!ISO", "0", wn=0.35, wp=0.70),
+    _iso("zs_isohi_1", iso.build_isohi, "Y = A|ISO", "1", wn=0.35, wp=0.70),
+    _iso("zs_isolatch_1", iso.build_isolatch, "Y = A", "hold", latch="!ISO", wn=0.35, wp=0.52),
+]
+# ---- issue 8: level shifters (zistack/cells/shifter.py) -- entries go here
+_SHIFT = [
+    # HV STC input stage N 0.36 / P 0.64 (the most the HV island holds), LV output N 0.40 / P 0.58
+    CellDef("zs_lsdn_1", lambda: shifter.build_lsdn("zs_lsdn_1", wn=0.36, wp=0.64, out_wn=0.40,
+                                                   out_wp=0.58, **TIE),
+            ("A", "Y", "VDD", "VSS"), "Y = A", "CORE", 7, "shifter",
+            shift=Shift("HL", "VDDH", 3.3, (0.0, 3.63))),
+]
+_CELLS += _ISO + _SHIFT
 CELLS = {c.name: c for c in _CELLS}
 
 
