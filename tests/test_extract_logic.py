@@ -33,13 +33,15 @@ def test_extracted(pex, cell):
     assert r["engine"] == "2.5D" and r["mode"] == "CC"
     sch = cell_cdl(cell)
     assert len(r["devices"]) == len(sch.devices)
-    assert {d["model"] for d in r["devices"]} <= {"sg13_lv_nmos", "sg13_lv_pmos"}
+    # the schematic's models exactly: LV stays LV, the HV (thick-oxide) devices come out HV
+    assert {d["model"] for d in r["devices"]} == {d.model for d in sch.devices}
+    assert {d["model"] for d in r["devices"]} <= extract.KIT_DEVICES
     assert set(sch.ports) <= set(r["ports"]) <= set(sch.ports) | {"SUB"}
-    # extracted widths equal the schematic's, device by device (as multisets per polarity)
-    for pol in ("nmos", "pmos"):
-        ew = sorted(round(float(d["w"]) * 1e9) for d in r["devices"] if pol in d["model"])
-        sw = sorted(round(d.params["w"] * 1e9) for d in sch.devices if pol in d.model)
-        assert ew == sw, f"{cell} {pol} widths {ew} != schematic {sw}"
+    # extracted widths equal the schematic's, device by device (as multisets per model)
+    for model in {d.model for d in sch.devices}:
+        ew = sorted(round(float(d["w"]) * 1e9) for d in r["devices"] if d["model"] == model)
+        sw = sorted(round(d.params["w"] * 1e9) for d in sch.devices if d.model == model)
+        assert ew == sw, f"{cell} {model} widths {ew} != schematic {sw}"
     # netlist file readable, named after the schematic nets
     ports, text = extract.read_pex(cell)
     assert "$" not in text
@@ -64,3 +66,31 @@ def test_logic_after_extraction(lg, cell, corner):
     assert not bad, f"{cell} {corner}: " + "; ".join(
         f"{c['check']}: {c.get('value_V', c.get('value_A', c.get('value')))} (limit {c.get('limit')})"
         for c in bad)
+
+
+def _swapped(cell, tmp_path, a="A", b="ISO"):
+    """The extracted netlist of `cell` with nets a and b traded inside (ports unchanged): the
+    data pin drives the enable's gates and the other way round."""
+    text = (extract.PEX / f"{cell}.spice").read_text()
+    lines = [ln if ln.startswith((".subckt", "*")) else
+             " ".join({a: b, b: a}.get(w, w) for w in ln.split(" ")) for ln in text.splitlines()]
+    p = tmp_path / f"{cell}.spice"
+    p.write_text("\n".join(lines) + "\n")
+    assert p.read_text() != text
+    return p
+
+
+@pytest.mark.parametrize("cell", ["zs_isolo_1", "zs_isolatch_1"])
+def test_logic_catches_data_and_enable_swapped(pex, cell, tmp_path):
+    """The whole truth table (the latch: its transparent-then-hold sequence) is compared, so
+    A and ISO traded fail the logic check, through the grader's own figures and verdict.
+    (zs_isohi_1, Y = A|ISO, is symmetric in A and ISO: only LVS can tell them apart.)"""
+    from types import SimpleNamespace
+    from zistack.grade import measure as G
+    figs = G.figures(cell, _swapped(cell, tmp_path), tmp_path / "spice")
+    ctx = SimpleNamespace(sub=SimpleNamespace(cell=cell, ref=CELLS[cell]), _fig=figs)
+    r = G.logic(ctx)
+    assert r.passed is False and r.share == 0.0, r.detail
+    good = G.figures(cell, extract.PEX / f"{cell}.spice", tmp_path / "spice_ref")
+    ctx = SimpleNamespace(sub=SimpleNamespace(cell=cell, ref=CELLS[cell]), _fig=good)
+    assert G.logic(ctx).passed is True

@@ -41,7 +41,7 @@ VENV312 = ROOT / ".venv312"
 REQ312 = ROOT / "requirements312.txt"
 PEX = BUILD / "pex"
 GDS = BUILD / "gds"
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 class ExtractError(RuntimeError):
