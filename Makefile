@@ -16,7 +16,7 @@ timed = t0=$$(date +%s.%N); $(2); rc=$$?; \
 
 .PHONY: all venv layout drc lvs xor abut verify summary test template clean help grade grade-cases grade-others \
 	views lef verilog cdl datasheets views-check benches sizing area erc block venv312 \
-	extract logic liberty leakage
+	extract logic liberty leakage mc shifter
 all: venv
 	@mkdir -p $(B); : > $(B)/times.txt
 	@$(call timed,layout,$(SUB) layout)
@@ -32,7 +32,7 @@ all: venv
 help:
 	@echo "make             build every cell, check its views, DRC/LVS/ERC/XOR, logic after extraction, grade every reference"
 	@echo "make test        the same, then the other graded cases and pytest"
-	@echo "stages: layout drc lvs erc xor views views-check extract logic liberty leakage grade grade-cases"
+	@echo "stages: layout drc lvs erc xor views views-check extract logic liberty leakage mc grade grade-cases"
 	@echo "        sizing area benches block template summary clean   (FORCE=--force to rewrite committed views)"
 
 venv: .venv/.stamp
@@ -105,6 +105,12 @@ liberty: extract
 	@$(call timed,liberty,$(PY) -m zistack.char.liberty --corner all --workers $(JOBS))
 leakage: extract
 	@$(call timed,leakage,$(PY) -m zistack.char.leakage --workers $(JOBS))
+# zs_lsdn_1 delay, leakage per state, VIL/VM/VIH at typ and slow: reports/levelshift.md section C
+shifter: extract
+	@$(call timed,shifter,$(PY) -m zistack.char.shifter --workers $(JOBS))
+# Monte Carlo of standby leakage (the kit's statistical model sections): reports/mc.md
+mc: extract
+	@$(call timed,mc,$(PY) -m zistack.char.mc --workers $(JOBS))
 
 # reports/sizing.md (schematic-level ngspice runs behind the sizes) and reports/area.md
 sizing: venv
