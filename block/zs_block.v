@@ -7,6 +7,10 @@
 //    zs_tiehi -> zs_rxstc_1 (2nd instance) -> tie_obs[0] = 0,
 //    zs_tielo -> zs_rxlatch_1 (2nd instance) -> tie_obs[1] = 1.
 //  * par = XOR of all stages (kit logic), dout = last stage.
+//  * din enters through the 3.3 V -> 1.2 V level shifter zs_lsdn_1 (Y = A).
+//  * The last stage leaves through the three isolation cells, enabled by iso_en:
+//    iso_obs[0] = zs_isolo_1 (0 while iso_en), iso_obs[1] = zs_isohi_1 (1 while iso_en),
+//    iso_obs[2] = zs_isolatch_1 (holds the value it had when iso_en rose).
 //  * zs_tap is placed by OpenROAD's tapcell step (block/tapcell.tcl) and zs_fill_1 by the
 //    filler step (FILL_CELLS); neither is a logical instance.
 // All zistack instances are named u_zs_* and are dont_touch (block/dont_touch.tcl).
@@ -14,13 +18,16 @@ module zs_block (
     input  wire       clk,
     input  wire       rst_n,
     input  wire       din,
+    input  wire       iso_en,
     output wire       dout,
     output wire       par,
-    output wire [1:0] tie_obs
+    output wire [1:0] tie_obs,
+    output wire [2:0] iso_obs
 );
     localparam N = 14;
     reg  [N-1:0] q;
     wire [N-1:1] d;          // d[k] = !q[k-1], through a zistack cell
+    wire din_lv;             // din after the level shifter
 
     zs_txinv_1   u_zs_txinv_1   (.A(q[0]),  .Y(d[1]));
     zs_rxinv_1   u_zs_rxinv_1   (.A(q[1]),  .Y(d[2]));
@@ -38,9 +45,14 @@ module zs_block (
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n) q <= {N{1'b0}};
-        else        q <= {d, din};
+        else        q <= {d, din_lv};
+
+    zs_lsdn_1    u_zs_lsdn_1    (.A(din), .Y(din_lv));
 
     assign dout = q[N-1];
+    zs_isolo_1    u_zs_isolo_1    (.A(q[N-1]), .ISO(iso_en), .Y(iso_obs[0]));
+    zs_isohi_1    u_zs_isohi_1    (.A(q[N-1]), .ISO(iso_en), .Y(iso_obs[1]));
+    zs_isolatch_1 u_zs_isolatch_1 (.A(q[N-1]), .ISO(iso_en), .Y(iso_obs[2]));
     assign par  = ^q;
 
     // ties feeding stacked cells

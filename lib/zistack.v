@@ -581,3 +581,154 @@ module zs_txlatch_4 (Y, A
 endmodule
 `endcelldefine
 
+// type: iso 
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : zs_isolo_1
+//   cell_description : clamp-low (AND type) isolation cell, Y = A & !ISO (0 while ISO = 1)
+//*****************************************************************
+
+module zs_isolo_1 (Y, A, ISO
+`ifdef USE_POWER_PINS
+	, VDD, VSS
+`endif
+	);
+
+	output Y;
+	input A, ISO;
+`ifdef USE_POWER_PINS
+	inout VDD, VSS;
+`endif
+
+	// Function
+
+	assign Y = A&~ISO;
+
+	// Timing
+
+	specify
+		(posedge A => (Y : A)) = (0.0,0.0);
+		(negedge A => (Y : A)) = (0.0,0.0);
+		(posedge ISO => (Y : ISO)) = (0.0,0.0);
+		(negedge ISO => (Y : ISO)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: iso 
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : zs_isohi_1
+//   cell_description : clamp-high (OR type) isolation cell, Y = A | ISO (1 while ISO = 1)
+//*****************************************************************
+
+module zs_isohi_1 (Y, A, ISO
+`ifdef USE_POWER_PINS
+	, VDD, VSS
+`endif
+	);
+
+	output Y;
+	input A, ISO;
+`ifdef USE_POWER_PINS
+	inout VDD, VSS;
+`endif
+
+	// Function
+
+	assign Y = A|ISO;
+
+	// Timing
+
+	specify
+		(posedge A => (Y : A)) = (0.0,0.0);
+		(negedge A => (Y : A)) = (0.0,0.0);
+		(posedge ISO => (Y : ISO)) = (0.0,0.0);
+		(negedge ISO => (Y : ISO)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: iso 
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : zs_isolatch_1
+//   cell_description : holding isolation latch, Y = A while ISO = 0, Y keeps its value while ISO = 1
+//*****************************************************************
+
+module zs_isolatch_1 (Y, A, ISO
+`ifdef USE_POWER_PINS
+	, VDD, VSS
+`endif
+	);
+
+	output Y;
+	input A, ISO;
+`ifdef USE_POWER_PINS
+	inout VDD, VSS;
+`endif
+
+	// Function
+
+	reg IQ;
+
+	always @(A or ISO)
+		if (~ISO) IQ = A;
+	assign Y = (~ISO) ? A : IQ;
+
+	// Timing
+
+	specify
+		(posedge A => (Y : A)) = (0.0,0.0);
+		(negedge A => (Y : A)) = (0.0,0.0);
+		(negedge ISO => (Y : A)) = (0.0,0.0);
+		$setuphold (posedge ISO, posedge A, 0.0, 0.0);
+		$setuphold (posedge ISO, negedge A, 0.0, 0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: shifter 
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : zs_lsdn_1
+//   cell_description : 3.3 V -> 1.2 V down-shifter, Y = A (issue 8).
+//*****************************************************************
+
+module zs_lsdn_1 (Y, A
+`ifdef USE_POWER_PINS
+	, VDD, VSS
+`endif
+	);
+
+	output Y;
+	input A;
+`ifdef USE_POWER_PINS
+	inout VDD, VSS;
+`endif
+
+	// Function
+
+	assign Y = A;
+
+	// Timing
+
+	specify
+		(posedge A => (Y : A)) = (0.0,0.0);
+		(negedge A => (Y : A)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+

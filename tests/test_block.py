@@ -85,3 +85,11 @@ def test_sta_times_paths_through_the_zistack_cells(block):
 
 def test_whole_flow_passed(block):
     assert block["ok"]
+
+
+def test_every_zistack_cell_is_dont_use_in_the_block_config():
+    """block/config.mk lists the zistack cells by hand (DONT_USE_CELLS): none may be missing."""
+    text = (ROOT / "block/config.mk").read_text().replace("\\\n", " ")
+    m = re.search(r"^ZS_CELLS\s*=\s*(.*)$", text, re.M)
+    assert m, "no ZS_CELLS in block/config.mk"
+    assert set(m.group(1).split()) == set(CELLS)

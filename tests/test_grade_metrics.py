@@ -67,3 +67,13 @@ def test_batch_drc_attributes_each_item_to_its_cell(tmp_path):
     assert counts["a"] == {"M1.b": 1}
     assert counts["b"] == {"M1.b": 1}
     assert counts["unplaced"] == {"M1.b": 1}
+
+
+def test_leakage_check_fails_when_the_bench_cannot_set_the_states(monkeypatch):
+    """A latch whose leakage bench finds an output not in its state (data and enable swapped)
+    fails the leakage check instead of scoring."""
+    ctx = _ctx(2)
+    monkeypatch.setattr(measure, "submission", lambda c: {"leak_error": "zs_isolatch_1: state ..."})
+    monkeypatch.setattr(measure, "reference", lambda cell: _figs(1.0))
+    r = measure.leakage(ctx)
+    assert r.passed is False and r.share == 0.0 and "could not set" in r.detail

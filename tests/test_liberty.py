@@ -1,7 +1,9 @@
 """Liberty views (zistack.char.liberty): the committed lib/zistack_*.lib equal a regeneration
-byte for byte; OpenSTA reads each without a warning and times a small netlist of our cells;
-every cell's arcs re-simulated at an off-grid (input transition, load) land within 10 % of the
-tables' bilinear interpolation; and a copy with one delay table halved fails that same check.
+byte for byte; OpenSTA reads each without a warning, times a small netlist of our cells and sees
+the isolation latch as a latch with its setup/hold; every arc of every cell re-simulated at an
+off-grid (input transition, load) lands within 10 % of the tables' bilinear interpolation; a
+copy with one delay table halved fails that same check; the isolation / level-shifter
+attributes and the latch group are where the catalogue says.
 ngspice, the kit and python3.12 (kpex) are required: a missing one fails, nothing is skipped.
 """
 import re
@@ -13,7 +15,9 @@ import pytest
 from zistack import BUILD
 from zistack.cells import CELLS
 from zistack.char import liberty
-from zistack.char.bench import LIB_CORNERS, timing_cells
+from zistack.char.bench import (LIB_CORNERS, OTHER_SCALE, arcs, full_states, input_pins, is_latch,
+                                output_pin, timing_cells, when)
+from zistack.char.measure import latch_pins
 
 WORKERS = 2
 REGEN = BUILD / "char" / "lib_regen"
@@ -54,20 +58,24 @@ def _sta(script: str, tmp_path) -> subprocess.CompletedProcess:
 @pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_opensta_reads_without_warnings(corner, tmp_path):
     lib = liberty.lib_path(corner)
-    cells = timing_cells()
-    # a chain through every timing cell, with a tie cell feeding nothing in particular
-    v = ["module chain (in, out);", "  input in; output out;",
+    cells = [c for c in timing_cells() if not is_latch(c)]
+    # a chain through every combinational timing cell's first input, its other inputs on the
+    # port `side`, with a tie cell feeding nothing in particular (a latch would end the path:
+    # test_opensta_times_the_latch_as_a_latch)
+    v = ["module chain (in, side, out);", "  input in, side; output out;",
          "  wire " + ", ".join(f"n{i}" for i in range(len(cells) + 1)) + ";",
          "  wire hi, lo;", "  assign n0 = in;"]
     for i, c in enumerate(cells):
-        v.append(f"  {c} u{i} (.A(n{i}), .Y(n{i + 1}));")
+        first, *rest = input_pins(c)
+        conns = [f".{first}(n{i})"] + [f".{p}(side)" for p in rest] + [f".{output_pin(c)}(n{i + 1})"]
+        v.append(f"  {c} u{i} ({', '.join(conns)});")
     v += ["  zs_tiehi t1 (.L_HI(hi));", "  zs_tielo t0 (.L_LO(lo));", "  zs_tap tp ();",
           "  zs_fill_1 f1 ();", f"  assign out = n{len(cells)};", "endmodule"]
     (tmp_path / "chain.v").write_text("\n".join(v) + "\n")
     r = _sta(f"read_liberty {lib}\nread_verilog {tmp_path / 'chain.v'}\nlink_design chain\n"
-             "create_clock -name clk -period 10\nset_input_delay 0 -clock clk [get_ports in]\n"
+             "create_clock -name clk -period 10\nset_input_delay 0 -clock clk [get_ports {in side}]\n"
              "set_output_delay 0 -clock clk [get_ports out]\nset_load 0.01 [get_ports out]\n"
-             "report_checks -digits 4\n"
+             "report_checks -from [get_ports in] -digits 4\n"
              + "".join(f"report_lib_cell [get_lib_cells */{c}]\n" for c in sorted(CELLS)), tmp_path)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
@@ -75,6 +83,33 @@ def test_opensta_reads_without_warnings(corner, tmp_path):
     assert "slack" in out and "u0" in out, out
     for c in sorted(CELLS):
         assert f"Cell {c}" in out
+    cell_reports = {c: out.split(f"Cell {c}\n")[1].split("\nCell ")[0] for c in sorted(CELLS)}
+    for c in timing_cells():
+        for a in arcs(c):
+            assert f" {a.pin} -> {output_pin(c)}" in cell_reports[c], (c, a, cell_reports[c])
+        if is_latch(c):
+            rep = cell_reports[c]
+            assert "Latch D to Q" in rep and "Latch En to Q" in rep, rep
+            assert "setup" in rep and "hold" in rep and "IQ internal" in rep, rep
+
+
+def test_opensta_times_the_latch_as_a_latch(tmp_path):
+    """OpenSTA sees zs_isolatch_1 as a latch transparent while ISO = 0 (negative level), its
+    data checked against ISO's closing (rising) edge with the library setup time."""
+    cell = "zs_isolatch_1"
+    assert cell in CELLS
+    (tmp_path / "l.v").write_text(
+        "module l (a, iso, y);\n  input a, iso; output y;\n"
+        f"  {cell} u (.A(a), .ISO(iso), .Y(y));\nendmodule\n")
+    r = _sta(f"read_liberty {liberty.lib_path('typ')}\nread_verilog {tmp_path / 'l.v'}\n"
+             "link_design l\ncreate_clock -name iso -period 10 [get_ports iso]\n"
+             "set_input_delay 0 -clock iso [get_ports a]\nset_output_delay 0 -clock iso [get_ports y]\n"
+             "report_checks -digits 4 -to u/A\n", tmp_path)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and not re.search(r"warning|error", out, re.I), out
+    assert "negative level-sensitive latch" in out, out
+    m = re.search(r"library setup time\s+(-?[\d.]+)", out)
+    assert m and float(m.group(1)) < 0, out          # reported as -setup in the borrow table
 
 
 @pytest.mark.parametrize("corner", LIB_CORNERS)
@@ -89,22 +124,81 @@ def test_header_and_cells(corner):
         body = re.search(rf"^  cell \({c}\) \{{(.*?)^  \}}", text, re.S | re.M).group(1)
         assert "pg_type : primary_power" in body and "pg_type : primary_ground" in body
         if c in timing_cells():
-            assert len(re.findall(r"leakage_power \(\)", body)) == 2
-            assert 'when : "A&!Y"' in body and 'when : "!A&Y"' in body
+            sts = full_states(c)
+            assert len(re.findall(r"leakage_power \(\)", body)) == len(sts)
+            for st in sts:
+                assert f'when : "{when(c, st)}"' in body
+            assert len(re.findall(r"timing \(\) \{\s*related_pin", body)) >= len(arcs(c))
+            for a in arcs(c):
+                assert re.search(rf'timing \(\) \{{\s*related_pin : "{a.pin}";\s*timing_sense : '
+                                 rf"{a.sense};\s*timing_type : {a.timing_type};", body), (c, a)
+                assert re.search(rf'internal_power \(\) \{{\s*related_pin : "{a.pin}";', body), (c, a)
             for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                       "rise_power", "fall_power"):
-                assert f"{t} (" in body
+                assert len(re.findall(rf"\b{t} \(", body)) == len(arcs(c))
     assert 'function : "1"' in text and 'function : "0"' in text
     assert "is_filler_cell : true" in text
+
+
+def _pin(body, pin):
+    return re.search(rf"^    pin \({pin}\) \{{(.*?)^    \}}", body, re.S | re.M).group(1)
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+def test_isolation_shifter_and_latch_attributes(corner):
+    """is_isolation_cell, the enable/data pin flags on the catalogue's pins and the clamp
+    function of the enable's active level; is_level_shifter with its type, input level and
+    ranges (VDDH in the voltage map at the corner's level); the latch group and the
+    setup/hold tables against ISO's closing edge."""
+    text = liberty.lib_path(corner).read_text()
+    iso = [c for c in sorted(CELLS) if CELLS[c].iso is not None]
+    shift = [c for c in sorted(CELLS) if CELLS[c].shift is not None]
+    assert iso and shift, "the issue-8 cells are missing from the catalogue"
+    for c in CELLS:
+        body = re.search(rf"^  cell \({c}\) \{{(.*?)^  \}}", text, re.S | re.M).group(1)
+        cd = CELLS[c]
+        assert ("is_isolation_cell : true;" in body) == (cd.iso is not None), c
+        assert ("is_level_shifter : true;" in body) == (cd.shift is not None), c
+        assert ("latch (" in body) == bool(cd.latch), c
+        if cd.iso is not None:
+            i = cd.iso
+            assert "isolation_cell_enable_pin : true;" in _pin(body, i.enable)
+            assert "isolation_cell_data_pin" not in _pin(body, i.enable)
+            assert "isolation_cell_data_pin : true;" in _pin(body, i.data)
+            assert "isolation_cell_enable_pin" not in _pin(body, i.data)
+            attr = {"0": "clamp_0_function", "1": "clamp_1_function"}.get(i.clamp, "clamp_latch_function")
+            lvl = i.enable if i.enable_level else f"!{i.enable}"
+            assert f'{attr} : "{lvl}";' in _pin(body, output_pin(c))
+        if cd.shift is not None:
+            sh = cd.shift
+            assert f"level_shifter_type : {sh.kind};" in body
+            a = _pin(body, input_pins(c)[0])
+            assert "level_shifter_data_pin : true;" in a and f"input_signal_level : {sh.other};" in a
+            assert f"input_voltage_range ({sh.input_volts[0]:g}, {sh.input_volts[1]:g});" in a
+            assert "output_voltage_range (" in _pin(body, output_pin(c))
+            assert f"pg_pin ({sh.other})" not in body
+            want = round(sh.other_volts * OTHER_SCALE[corner], 6)
+            assert f"voltage_map ({sh.other}, {want:g});" in text
+        if cd.latch:
+            dp, e, on = latch_pins(c)
+            assert re.search(rf'latch \("IQ","IQN"\) \{{\s*enable : "{re.escape(cd.latch)}";\s*'
+                             rf'data_in : "{dp}";', body)
+            assert 'function : "IQ";' in _pin(body, output_pin(c))
+            closing = "rising" if on == 0 else "falling"
+            d = _pin(body, dp)
+            for chk in ("setup", "hold"):
+                assert re.search(rf'related_pin : "{e}";\s*timing_type : {chk}_{closing};', d), (c, chk)
+            assert d.count("rise_constraint (CONSTRAINT_4x4)") == 2
+            assert d.count("fall_constraint (CONSTRAINT_4x4)") == 2
 
 
 @pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_offgrid_within_10_percent(offgrid, corner):
     rows = liberty.offgrid_compare(liberty.lib_path(corner).read_text(), offgrid[corner])
-    assert len(rows) == 4 * len(timing_cells())
-    bad = [r for r in rows if r[4] > LIMIT]
-    assert not bad, "\n".join(f"{c} {t}: table {a:.4g} ns, simulated {b:.4g} ns ({e:.1%})"
-                              for c, t, a, b, e in bad)
+    assert len(rows) == 4 * sum(len(arcs(c)) for c in timing_cells())
+    bad = [r for r in rows if r[5] > LIMIT]
+    assert not bad, "\n".join(f"{c} {p}: {t}: table {a:.4g} ns, simulated {b:.4g} ns ({e:.1%})"
+                              for c, p, t, a, b, e in bad)
 
 
 def test_damage_halved_table_is_caught(offgrid, tmp_path):
@@ -120,5 +214,19 @@ def test_damage_halved_table_is_caught(offgrid, tmp_path):
     damaged = tmp_path / "zistack_typ_damaged.lib"
     damaged.write_text(bad_text)
     rows = liberty.offgrid_compare(damaged.read_text(), offgrid["typ"])
-    bad = [r for r in rows if r[4] > LIMIT]
-    assert [(c, t) for c, t, *_ in bad] == [(cell, "cell_rise")]
+    bad = [r for r in rows if r[5] > LIMIT]
+    assert [(c, p, t) for c, p, t, *_ in bad] == [(cell, "A", "cell_rise")]
+
+
+def test_damage_halved_iso_arc_is_caught(offgrid, tmp_path):
+    """Halve zs_isolo_1's ISO -> Y cell_fall (its second arc): only that arc fails."""
+    text = liberty.lib_path("typ").read_text()
+    cell = "zs_isolo_1"
+    m = re.search(rf'^  cell \({cell}\) \{{.*?related_pin : "ISO";.*?cell_fall \(TIMING_DELAY_7x7ds1\) '
+                  r"\{.*?values \((.*?)\);", text, re.S | re.M)
+    assert m
+    halved = re.sub(r"[-0-9.e+]+(?=[,\"])", lambda x: f"{float(x.group(0)) / 2:.6g}", m.group(1))
+    damaged = text[:m.start(1)] + halved + text[m.end(1):]
+    rows = liberty.offgrid_compare(damaged, offgrid["typ"])
+    bad = [r for r in rows if r[5] > LIMIT]
+    assert [(c, p, t) for c, p, t, *_ in bad] == [(cell, "ISO", "cell_fall")]

@@ -9,6 +9,7 @@ import pytest
 
 from zistack import ROOT
 from zistack.cells import CELLS
+from zistack.char import bench, logic
 from zistack.views import (LIB, catalogue, cdl, check_lef, datasheet, direction, function_parts,
                            inputs, lef, liberty, outputs, pininfo, verilog)
 from zistack.views.abstract import extract
@@ -147,33 +148,57 @@ def test_lef_reads_in_openroad(tmp_path):
 
 # ---------------------------------------------------------------- Verilog under Icarus
 
+def _vectors(cd) -> list:
+    """[(input state, expected output)] for the testbench: every input state of a
+    combinational cell (twice, so state changes in both directions are seen), the
+    transparent/hold sequence of a latch, nothing for a cell without inputs."""
+    if cd.latch:
+        return logic.latch_sequence(cd.name)
+    sts = bench.states(cd.name)
+    return [(st, bench.evaluate(cd.name, st)) for st in sts + sts[::-1]]
+
+
 def _testbench(power: bool) -> str:
-    L = ["`timescale 1ns/10ps", "module tb;", "  reg a; integer errors = 0;"]
+    """Every cell with its own input regs; each step sets them and checks every output against
+    the catalogue function (latches: the transparent-then-hold sequence)."""
+    L = ["`timescale 1ns/10ps", "module tb;", "  integer errors = 0;"]
     if power:
         L.append("  supply1 vdd; supply0 vss;")
     pw = ", .VDD(vdd), .VSS(vss)" if power else ""
-    checks = []
+    steps = {}
+    checks0 = []
     for cd in catalogue():
         fp = function_parts(cd)
         if fp is None:
             L.append(f"  {cd.name} u_{cd.name} ({pw.lstrip(', ')});")
             continue
         out, expr = fp
-        L.append(f"  wire y_{cd.name};")
-        if inputs(cd):
-            assert expr == f"!{inputs(cd)[0]}", f"testbench knows only inverters: {cd.function}"
-            L.append(f"  {cd.name} u_{cd.name} (.{inputs(cd)[0]}(a), .{out}(y_{cd.name}){pw});")
-            checks.append(f"    if (y_{cd.name} !== ~a) begin errors = errors + 1; "
-                          f"$display(\"FAIL {cd.name} A=%b Y=%b\", a, y_{cd.name}); end")
+        n = cd.name
+        L.append(f"  wire y_{n};")
+        ins = inputs(cd)
+        if ins:
+            L.append("  reg " + ", ".join(f"i_{n}_{p}" for p in ins) + ";")
+            conns = ", ".join(f".{p}(i_{n}_{p})" for p in ins)
+            L.append(f"  {n} u_{n} ({conns}, .{out}(y_{n}){pw});")
+            steps[n] = _vectors(cd)
         else:
             level = {"0": "1'b0", "1": "1'b1"}[expr]
-            L.append(f"  {cd.name} u_{cd.name} (.{out}(y_{cd.name}){pw});")
-            checks.append(f"    if (y_{cd.name} !== {level}) begin errors = errors + 1; "
-                          f"$display(\"FAIL {cd.name} %b\", y_{cd.name}); end")
-    L += ["  task check; begin", *checks, "  end endtask",
-          "  initial begin",
-          "    a = 0; #1 check; a = 1; #1 check; a = 0; #1 check;",
-          "    if (errors == 0) $display(\"PASS\"); else $display(\"ERRORS %0d\", errors);",
+            L.append(f"  {n} u_{n} (.{out}(y_{n}){pw});")
+            checks0.append(f"    if (y_{n} !== {level}) begin errors = errors + 1; "
+                           f"$display(\"FAIL {n} %b\", y_{n}); end")
+    L += ["  initial begin"]
+    for k in range(max(len(v) for v in steps.values())):
+        for n, vec in steps.items():
+            st, _ = vec[min(k, len(vec) - 1)]
+            L += [f"    i_{n}_{p} = 1'b{v};" for p, v in st.items()]
+        L.append("    #1;")
+        for n, vec in steps.items():
+            st, want = vec[min(k, len(vec) - 1)]
+            L.append(f"    if (y_{n} !== 1'b{want}) begin errors = errors + 1; "
+                     f"$display(\"FAIL {n} step {k} {' '.join(f'{p}={v}' for p, v in st.items())} "
+                     f"want {want} got %b\", y_{n}); end")
+        L += checks0
+    L += ["    if (errors == 0) $display(\"PASS\"); else $display(\"ERRORS %0d\", errors);",
           "    $finish;", "  end", "endmodule"]
     return "\n".join(L) + "\n"
 
@@ -193,13 +218,45 @@ def test_verilog_simulates(tmp_path, power):
 
 
 def test_verilog_specify_arcs():
+    """An arc per input (both edges); a latch: its data arcs, the enable's opening edge only,
+    and setup/hold of the data against the enable's closing edge."""
     text = (LIB / "zistack.v").read_text()
     for cd in catalogue():
         body = text.split(f"module {cd.name} (")[1].split("endmodule")[0]
         for o in outputs(cd):
-            for i in inputs(cd):
-                assert f"(posedge {i} => ({o} : {i})) = (0.0,0.0);" in body
-                assert f"(negedge {i} => ({o} : {i})) = (0.0,0.0);" in body
+            for a in bench.arcs(cd.name):
+                i = a.pin
+                if not a.edge:
+                    assert f"(posedge {i} => ({o} : {i})) = (0.0,0.0);" in body
+                    assert f"(negedge {i} => ({o} : {i})) = (0.0,0.0);" in body
+                    continue
+                data = [p for p in inputs(cd) if p != i]
+                opening, closing = ("negedge", "posedge") if a.edge == "fall" else ("posedge", "negedge")
+                for dp in data:
+                    assert f"({opening} {i} => ({o} : {dp})) = (0.0,0.0);" in body
+                    assert f"({closing} {i} => ({o}" not in body
+                    assert f"$setuphold ({closing} {i}, posedge {dp}, 0.0, 0.0);" in body
+                    assert f"$setuphold ({closing} {i}, negedge {dp}, 0.0, 0.0);" in body
+
+
+def test_latch_model_is_a_latch_and_swaps_are_caught(tmp_path):
+    """The testbench fails on a latch model with data and enable swapped, and on an isolation
+    cell with the enable's polarity inverted."""
+    text = verilog.generate()
+    bad = {"zs_isolatch_1": ("if (~ISO) IQ = A;", "if (~A) IQ = ISO;"),
+           "zs_isolo_1": ("assign Y = A&~ISO;", "assign Y = A&ISO;")}
+    for cell, (good, wrong) in bad.items():
+        if cell not in CELLS:
+            pytest.fail(f"{cell} is not in the catalogue")
+        assert good in text, f"{cell}: expected model line {good!r}"
+        v = tmp_path / f"{cell}.v"
+        v.write_text(text.replace(good, wrong, 1))
+        tb = tmp_path / "tb.v"
+        tb.write_text(_testbench(False))
+        x = tmp_path / f"{cell}.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(x), str(v), str(tb)], check=True)
+        out = subprocess.run(["vvp", "-n", str(x)], capture_output=True, text=True).stdout
+        assert f"FAIL {cell}" in out and "PASS" not in out, out
 
 
 # ---------------------------------------------------------------- CDL, Liberty reader, datasheets

@@ -7,11 +7,15 @@ ABOUT = """\
 data crosses all 13 Rx/Tx cells (baseline, STC and latch, every drive) in turn; stage k+1
 samples the inverse of stage k. `zs_tiehi` drives the input of a second `zs_rxstc_1` and
 `zs_tielo` the input of a second `zs_rxlatch_1`; their outputs are the ports `tie_obs[0]`
-(expected 0) and `tie_obs[1]` (expected 1). `par` is the XOR of all stages (kit logic). Every
+(expected 0) and `tie_obs[1]` (expected 1). `din` enters through the 3.3 V -> 1.2 V level
+shifter `zs_lsdn_1`, and the last stage leaves through the three isolation cells
+`zs_isolo_1`, `zs_isohi_1` and `zs_isolatch_1` (ports `iso_obs[2:0]`, enable `iso_en`).
+`par` is the XOR of all stages (kit logic). Every
 zistack instance is named `u_zs_*`, kept by `set_dont_touch` (`block/dont_touch.tcl`, run as
 POST_SYNTH_TCL) and listed in DONT_USE_CELLS so no tool adds or swaps one. The testbench
 `block/tb_zs_block.v` models the inversions (q[0] <= din, q[k] <= !q[k-1]) and checks `dout`,
-`par` and `tie_obs` after every clock edge and in both resets.
+`par`, `tie_obs` and `iso_obs` (clamped, then held, in two isolation windows) after every clock
+edge and in both resets.
 
 **Taps and fillers.** The ihp-sg13g2 platform inserts no tap cells: every kit cell carries its
 own well and substrate ties, and the platform's TAPCELL_TCL only calls `cut_rows`

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from ..cells import CELLS
+from ..cells import CELLS, CellDef
 from .extract import read_pex
 from .netlist import kit_ports
 
@@ -87,7 +87,13 @@ class Dut:
 
 
 def header(c: Corner, duts: list, title: str) -> str:
-    lines = [f"* {title}", f"* corner {c.label}", f".lib cornerMOSlv.lib {c.lib}", f".temp {c.temp:g}"]
+    """Deck head: title, corner, the kit's LV MOS corner, and its HV (3.3 V, sg13_hv_*) MOS corner
+    of the same name (cornerMOShv.lib: mos_tt/mos_ss/mos_ff like cornerMOSlv.lib) when a cell
+    under test uses HV devices (a level shifter's input stage)."""
+    lines = [f"* {title}", f"* corner {c.label}", f".lib cornerMOSlv.lib {c.lib}"]
+    if any("sg13_hv_" in d.text for d in duts):
+        lines.append(f".lib cornerMOShv.lib {c.lib}")
+    lines.append(f".temp {c.temp:g}")
     if any(d.kit for d in duts):
         lines.append(".include sg13g2_stdcell.spice")
     seen = set()
@@ -99,21 +105,76 @@ def header(c: Corner, duts: list, title: str) -> str:
 
 
 # ------------------------------------------------------------------------ function helpers
+# Kit cells the benches know by function (development against the kit's own 2-input cells and
+# latch, and the kit references of the leakage report); same fields as the catalogue's CellDef.
+def _kit(name, pins, function, latch=""):
+    return CellDef(name, None, pins + ("VDD", "VSS"), function, "CORE", 0, "kit", latch=latch)
+
+
+KIT_DEFS = {c.name: c for c in (
+    _kit("sg13g2_inv_1", ("Y", "A"), "Y = !A"),
+    _kit("sg13g2_buf_1", ("X", "A"), "X = A"),
+    _kit("sg13g2_buf_2", ("X", "A"), "X = A"),
+    _kit("sg13g2_tiehi", ("L_HI",), "L_HI = 1"),
+    _kit("sg13g2_tielo", ("L_LO",), "L_LO = 0"),
+    _kit("sg13g2_and2_1", ("X", "A", "B"), "X = A&B"),
+    _kit("sg13g2_or2_1", ("X", "A", "B"), "X = A|B"),
+    _kit("sg13g2_nand2_1", ("Y", "A", "B"), "Y = !(A&B)"),
+    _kit("sg13g2_nor2_1", ("Y", "A", "B"), "Y = !(A|B)"),
+    _kit("sg13g2_dlhq_1", ("Q", "D", "GATE"), "Q = D", latch="GATE"),
+)}
+
+# The other domain's supply of a level shifter at each corner: nominal at typ (and the hot
+# leakage corner), -10 % at slow, +10 % at fast, as the core supply (1.08 / 1.32 V around
+# 1.20 V). For zs_lsdn_1 (VDDH 3.3 V): typ 3.30 V, slow 2.97 V, fast 3.63 V.
+OTHER_SCALE = {"typ": 1.0, "hot": 1.0, "slow": 0.9, "fast": 1.1}
+
+
+def cdef(cell: str) -> CellDef:
+    """The catalogue's CellDef, or the bench definition of a kit cell (KIT_DEFS)."""
+    if cell in CELLS:
+        return CELLS[cell]
+    if cell in KIT_DEFS:
+        return KIT_DEFS[cell]
+    raise KeyError(f"unknown cell {cell!r}: neither a zistack cell nor a kit cell in KIT_DEFS")
+
+
 def output_pin(cell: str) -> str:
-    f = CELLS[cell].function
+    f = cdef(cell).function
     return f.split("=")[0].strip() if f else ""
 
 
 def input_pins(cell: str) -> list:
-    cd = CELLS[cell]
+    cd = cdef(cell)
     return [p for p in cd.pins if p not in ("VDD", "VSS") and p != output_pin(cell)]
 
 
-def evaluate(cell: str, state: dict) -> int:
-    """Output value of the cell's function ('Y = !A', 'L_HI = 1') for an input state."""
-    rhs = CELLS[cell].function.split("=", 1)[1].strip()
-    expr = rhs.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return int(bool(eval(expr, {"__builtins__": {}}, dict(state))))  # noqa: S307 - catalogue text
+def _expr(expr: str, state: dict) -> int:
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(py, {"__builtins__": {}}, dict(state))))  # noqa: S307 - catalogue text
+
+
+def is_latch(cell: str) -> bool:
+    return bool(cdef(cell).latch)
+
+
+def enabled(cell: str, state: dict) -> bool:
+    """A latch is transparent in this input state (always True for other cells)."""
+    lt = cdef(cell).latch
+    return True if not lt else bool(_expr(lt, state))
+
+
+def evaluate(cell: str, state: dict, held: int | None = None) -> int:
+    """Output value of the cell's function ('Y = !A', 'L_HI = 1', 'Y = A&!ISO') for an input
+    state. A latch gives its function while enabled and `held` (its stored value) otherwise;
+    `held` may also come in the state under the output's name."""
+    rhs = cdef(cell).function.split("=", 1)[1].strip()
+    if not enabled(cell, state):
+        q = state.get(output_pin(cell), held)
+        if q is None:
+            raise ValueError(f"{cell}: state {state} holds the latch; give the held value")
+        return int(q)
+    return _expr(rhs, {p: v for p, v in state.items() if p in input_pins(cell)})
 
 
 def states(cell: str) -> list:
@@ -125,12 +186,115 @@ def states(cell: str) -> list:
     return out
 
 
+def full_states(cell: str) -> list:
+    """Leakage states: every input state; for a latch, each closed (holding) input state once
+    per held output value, the output named in the state (as the kit's dlhq_1 lists them)."""
+    if not is_latch(cell):
+        return states(cell)
+    out, o = [], output_pin(cell)
+    for st in states(cell):
+        if enabled(cell, st):
+            out.append(st)
+        else:
+            out += [{**st, o: 0}, {**st, o: 1}]
+    return out
+
+
 def when(cell: str, state: dict) -> str:
     """Liberty `when` of a state, output included as the kit writes it: 'A&!Y'."""
-    terms = [(p if v else f"!{p}") for p, v in state.items()]
     o = output_pin(cell)
+    terms = [(p if v else f"!{p}") for p, v in state.items() if p != o]
     terms.append(o if evaluate(cell, state) else f"!{o}")
     return "&".join(terms)
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing arc: `pin` switches with the other inputs at `side` (non-controlling values);
+    `sense` positive_unate / negative_unate / non_unate; `edge` "" for a combinational arc, or
+    "rise"/"fall": the edge of `pin` that opens a latch (timing_type rising_edge/falling_edge)."""
+    pin: str
+    side: tuple          # ((pin, value), ...)
+    sense: str
+    edge: str = ""
+
+    @property
+    def timing_type(self) -> str:
+        return {"": "combinational", "rise": "rising_edge", "fall": "falling_edge"}[self.edge]
+
+    @property
+    def key(self) -> str:
+        return self.pin
+
+
+def _sense(up: list) -> str:
+    """up: for every sensitising side state, +1 if the output follows the pin, -1 if it inverts."""
+    if all(u > 0 for u in up):
+        return "positive_unate"
+    if all(u < 0 for u in up):
+        return "negative_unate"
+    return "non_unate"
+
+
+def arcs(cell: str) -> list:
+    """One arc per input pin, the unateness found from the function over every side state.
+    The side inputs are held at the first (lowest binary) state that sensitises the output to
+    the pin. A latch: arcs from its data pins while transparent (combinational) and one arc from
+    each enable pin, on the edge that opens the latch (non_unate, as the kit's dlhq_1 GATE)."""
+    pins, out = input_pins(cell), []
+    lt = cdef(cell).latch
+    enable_pins = set(re.findall(r"[A-Za-z_]\w*", lt)) if lt else set()
+    for p in pins:
+        others = [q for q in pins if q != p]
+        if p in enable_pins:
+            # the opening edge: the pin's value at which the latch becomes transparent
+            for side in _side_states(others):
+                lo, hi = enabled(cell, {**side, p: 0}), enabled(cell, {**side, p: 1})
+                if lo != hi:
+                    out.append(Arc(p, tuple(side.items()), "non_unate", "rise" if hi else "fall"))
+                    break
+            else:
+                raise ValueError(f"{cell}: the latch enable {lt!r} does not depend on {p}")
+            continue
+        up, first = [], None
+        for side in _side_states(others):
+            st0, st1 = {**side, p: 0}, {**side, p: 1}
+            if not (enabled(cell, st0) and enabled(cell, st1)):
+                continue
+            y0, y1 = evaluate(cell, st0), evaluate(cell, st1)
+            if y0 != y1:
+                up.append(1 if y1 > y0 else -1)
+                if first is None:
+                    first = side
+        if first is None:
+            raise ValueError(f"{cell}: output does not depend on input {p}")
+        out.append(Arc(p, tuple(first.items()), _sense(up)))
+    return out
+
+
+def _side_states(others: list) -> list:
+    return [{q: (k >> i) & 1 for i, q in enumerate(others)} for k in range(2 ** len(others))]
+
+
+def arc(cell: str, pin: str | None = None) -> Arc:
+    """The arc from `pin` (default: the first input's)."""
+    a = arcs(cell)
+    if pin is None:
+        return a[0]
+    for x in a:
+        if x.pin == pin:
+            return x
+    raise KeyError(f"{cell}: no arc from {pin}")
+
+
+def in_high(cell: str, ck: str, pin: str | None = None) -> float:
+    """High level (V) of an input at a corner: VDD, or for a level shifter's data input the other
+    domain's supply (Shift.other_volts scaled by OTHER_SCALE)."""
+    cd = cdef(cell)
+    sh = getattr(cd, "shift", None)
+    if sh is not None and (pin is None or pin in input_pins(cell)):
+        return round(sh.other_volts * OTHER_SCALE[ck], 6)
+    return CORNERS[ck].vdd
 
 
 def fmt(x: float) -> str:

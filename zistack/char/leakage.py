@@ -21,14 +21,16 @@ import klayout.db as kdb
 from .. import ROOT, kit
 from ..cells import CELLS
 from . import extract, spice
-from .bench import deck_dir, fmt
+from .bench import deck_dir, enabled, evaluate, fmt, is_latch, output_pin
 from .liberty import area, kind
-from .measure import fo4_deck, fo4_parse, leak_deck, leak_parse
+from .measure import fo4_deck, fo4_parse, latch_pins, leak_deck, leak_parse
 
 REPORT = ROOT / "reports" / "leakage.md"
 LEAK_CORNERS = ("typ", "hot", "slow")
 FO4_CORNERS = ("typ", "slow")
 KIT = ("sg13g2_inv_1", "sg13g2_buf_2", "sg13g2_tiehi", "sg13g2_tielo")
+# the kit references of the issue-8 cells (isolation AND/OR type, latch, non-inverting x1)
+KIT_MORE = ("sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_dlhq_1", "sg13g2_buf_1")
 # thesis Table 2.9-2.11 (seed-digest §4): 0.18 µm, VDD1 = VDD2 = 1.8 V, pre-layout, test bench
 # with I/O; IDD1 in nA
 THESIS_IDD1 = {"Baseline": 1.292, "Rx-STC": 1.292, "Rx-Latch": 1.292, "Tx-STC": 1.292,
@@ -44,7 +46,37 @@ def nearest_kit(cell: str) -> str:
         return "sg13g2_tiehi"
     if cell == "zs_tielo":
         return "sg13g2_tielo"
+    cd = CELLS.get(cell)
+    if cd is not None and cd.latch:
+        return "sg13g2_dlhq_1"
+    if cd is not None and cd.iso is not None:
+        return "sg13g2_and2_1" if cd.iso.clamp == "0" else "sg13g2_or2_1"
+    if cd is not None and cd.shift is not None:
+        return "sg13g2_buf_1"
     return "sg13g2_inv_1" if cell.endswith("_1") else "sg13g2_buf_2"
+
+
+def kit_state_index(cell: str, st: dict, kit: str, kit_states: list) -> int:
+    """The kit state shown beside our state `st`: for two latches the one with the same data
+    value, transparency and output; otherwise the one with the same output level and the most
+    input values equal position by position (first on a tie)."""
+    o, ko = output_pin(cell), output_pin(kit)
+    y = evaluate(cell, st)
+    if is_latch(cell) and is_latch(kit):
+        dp, kd = latch_pins(cell)[0], latch_pins(kit)[0]
+        key = (st[dp], enabled(cell, st), y)
+        for i, ks in enumerate(kit_states):
+            if (ks[kd], enabled(kit, ks), evaluate(kit, ks)) == key:
+                return i
+    best, bi = -1, 0
+    ours = [v for p, v in st.items() if p != o]
+    for i, ks in enumerate(kit_states):
+        if evaluate(kit, ks) != y:
+            continue
+        score = sum(a == b for a, b in zip(ours, [v for p, v in ks.items() if p != ko]))
+        if score > best:
+            best, bi = score, i
+    return bi
 
 
 def kit_area(cell: str) -> float:
@@ -65,19 +97,20 @@ def thesis_design(cell: str) -> str:
 def measure(workers=None) -> dict:
     ours = [c for c in sorted(CELLS) if CELLS[c].has_devices]
     extract.extract_all(ours, workers, quiet=True)
+    kits = list(KIT) + sorted({nearest_kit(c) for c in ours} - set(KIT))
     decks = {}
-    for c in ours + list(KIT):
+    for c in ours + kits:
         for ck in LEAK_CORNERS:
             decks[f"l_{c}_{ck}"] = leak_deck(c, ck)
-        if c in KIT[:2] or (not c.startswith("sg13g2_") and kind(c) == "comb"):
+        if c in KIT[:2] or c in KIT_MORE or (not c.startswith("sg13g2_") and kind(c) in ("comb", "latch")):
             for ck in FO4_CORNERS:
                 decks[f"f_{c}_{ck}"] = fo4_deck(c, ck)
     res = spice.run_many(decks, deck_dir("leakage"), workers, quiet=True)
     out = {}
-    for c in ours + list(KIT):
+    for c in ours + kits:
         r = out[c] = {"leak": {}, "fo4": {}}
         for ck in LEAK_CORNERS:
-            r["leak"][ck] = leak_parse(c, res[f"l_{c}_{ck}"])
+            r["leak"][ck] = leak_parse(c, res[f"l_{c}_{ck}"], ck)
         for ck in FO4_CORNERS:
             if f"f_{c}_{ck}" in res:
                 r["fo4"][ck] = fo4_parse(res[f"f_{c}_{ck}"])
@@ -100,18 +133,29 @@ def report(data: dict) -> str:
          f"- Netlists: our cells extracted by klayout-pex {kv} (2.5D, CC mode, build/pex/<cell>.spice, "
          "LVS-matched against schematics/); kit cells from the kit's schematic "
          "`libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` (the kit ships no extracted netlist).",
-         f"- Simulator: ngspice {ver} with the kit's `.spiceinit` (PSP 103 OSDI), `cornerMOSlv.lib`.",
+         f"- Simulator: ngspice {ver} with the kit's `.spiceinit` (PSP 103 OSDI), `cornerMOSlv.lib` "
+         "(and `cornerMOShv.lib`, same corner, for a cell with thick-oxide sg13_hv devices).",
          "- Corners: **typical** mos_tt, VDD 1.20 V, 25 °C; **hot** mos_tt, VDD 1.20 V, 125 °C; "
          "**ss hot** mos_ss, VDD 1.08 V, 125 °C.",
          "- Leakage: one DC operating point per input state, output open, the stack nodes of the STC/Latch "
          "cells set to their wanted state (Vp/TH high, Vn/TL low) by nodeset. Power P = VDD·I_VDD + "
-         "V_A·I_A (input gate leakage included, as in the kit's Liberty leakage_power), in pW.",
+         "V_A·I_A (input gate leakage included, as in the kit's Liberty leakage_power), in pW. Cells "
+         "with two inputs: all four input states. A level shifter's input is high at its other "
+         "domain's supply (3.30 V typical and hot, 2.97 V ss). A latch (zs_isolatch_1, and the kit's "
+         "dlhq_1): every transparent state and each holding state with either stored value, from a "
+         "transient (latch loaded while transparent, closed, data set to the state's value) averaged "
+         "over 0.9–1 ms, when the floating nodes of the closed latch have settled; the output level is "
+         "checked in every state.",
          "- FO4: a copy of the cell drives the cell under test, which drives four copies of itself; mean "
          "of the rising and falling 50 %→50 % delays, in ps. Tie cells have none.",
          "- Area: prBoundary (189/4) of build/gds/<cell>.gds; kit cells: prBoundary in the kit GDS.",
          "- Nearest kit cell: x1 inverters → sg13g2_inv_1; x2 and x4 → sg13g2_buf_2 (the drive-2 cell "
          "among the four kit cells used here; it is a two-stage buffer, so its leakage and FO4 are a "
-         "reference point, not a twin); ties → sg13g2_tiehi / sg13g2_tielo.",
+         "reference point, not a twin); ties → sg13g2_tiehi / sg13g2_tielo; isolation cells → "
+         "sg13g2_and2_1 (clamp 0) / sg13g2_or2_1 (clamp 1); the isolation latch → sg13g2_dlhq_1; the "
+         "level shifter → sg13g2_buf_1. FO4 of a two-input cell: its slowest arc (the other input at "
+         "its non-controlling value in every copy); of the level shifter: ideal 20 ps ramps at its "
+         "input level into the cell, four kit sg13g2_inv_1 as the load.",
          ""]
     L += ["## Per cell and input state", "",
           "| cell | area µm² | state | typ pW | hot pW | ss hot pW | I_VDD typ pA | FO4 typ ps | FO4 ss ps "
@@ -123,21 +167,31 @@ def report(data: dict) -> str:
         for i, (st, p, idd) in enumerate(r["leak"]["typ"]):
             kst = [x for x in rk["leak"]["typ"] if x[0] == st] or rk["leak"]["typ"]
             kidx = rk["leak"]["typ"].index(kst[0])
+            kname = k if i == 0 else ""
             if k == "sg13g2_buf_2" and st:
                 # buf_2 is non-inverting: compare the state with the same OUTPUT level
                 kidx = 1 - st.get("A", 0)
+            elif k in KIT_MORE:
+                kidx = kit_state_index(c, st, k, [x[0] for x in rk["leak"]["typ"]])
+                kname = f"{kname} ({_state(rk['leak']['typ'][kidx][0], k)})".strip()
             kt = [rk["leak"][ck][kidx][1] for ck in LEAK_CORNERS]
             fo = [f"{r['fo4'][ck] * 1e3:.1f}" if ck in r["fo4"] and i == 0 else "" for ck in FO4_CORNERS]
             kfo = f"{rk['fo4']['typ'] * 1e3:.1f}" if "typ" in rk["fo4"] and i == 0 else ""
             L.append(f"| {c if i == 0 else ''} | {fmt(r['area']) if i == 0 else ''} | {_state(st, c)} | "
                      f"{_pw(p)} | {_pw(r['leak']['hot'][i][1])} | {_pw(r['leak']['slow'][i][1])} | "
-                     f"{idd * 1e12:.4g} | {fo[0]} | {fo[1]} | {k if i == 0 else ''} | "
+                     f"{idd * 1e12:.4g} | {fo[0]} | {fo[1]} | {kname} | "
                      f"{fmt(rk['area']) if i == 0 else ''} | {_pw(kt[0])} | {_pw(kt[1])} | {_pw(kt[2])} | {kfo} |")
     L += ["", "For sg13g2_buf_2 the kit state shown is the one with the same output level as ours "
-          "(our A=0 → Y=1 beside buf_2 A=1 → X=1).", "",
+          "(our A=0 → Y=1 beside buf_2 A=1 → X=1)."]
+    if any(nearest_kit(c) in KIT_MORE for c in data if not c.startswith("sg13g2_")):
+        L += ["For the isolation cells, the latch and the level shifter the kit state is named beside "
+              "its row: the latch beside sg13g2_dlhq_1 with the same data value, transparency and "
+              "output (our enable ISO is active low, GATE active high); the others beside the kit "
+              "state with the same output level and the most equal inputs position by position."]
+    L += ["",
           "## Kit cells alone", "", "| kit cell | area µm² | state | typ pW | hot pW | ss hot pW | FO4 typ ps | FO4 ss ps |",
           "|---|---|---|---|---|---|---|---|"]
-    for k in KIT:
+    for k in [x for x in data if x.startswith("sg13g2_")]:
         r = data[k]
         for i, (st, p, _) in enumerate(r["leak"]["typ"]):
             fo = [f"{r['fo4'][ck] * 1e3:.1f}" if ck in r["fo4"] and i == 0 else "" for ck in FO4_CORNERS]

@@ -6,14 +6,41 @@
 Corners: typ_1p20V_25C (mos_tt 1.20 V 25 °C), slow_1p08V_125C (mos_ss 1.08 V 125 °C),
 fast_1p32V_m40C (mos_ff 1.32 V -40 °C). Writes <out>/zistack_<corner>.lib.
 
-Per cell with an input: NLDM 7x7 cell_rise / cell_fall / rise_transition / fall_transition and
-internal_power (rise_power / fall_power) on the kit's TIMING_DELAY_7x7ds1 / POWER_7x7ds1 grid
-(index_1 input transition, index_2 output load, read from the kit's Liberty of the same corner);
-input pin capacitance measured as the input source's charge over VDD (rise/fall, mean and range
-over the grid); leakage_power per input state with its `when` and cell_leakage_power (their
-mean, as the kit does). Ties: function "1"/"0" and leakage. Tap: area, pg pins, dont_touch /
-dont_use. Fill: is_filler_cell, dont_touch, dont_use. Every cell has its own cell_footprint (its
-name), so a resizer matching footprints never swaps it for a kit cell.
+Per cell with an input: one timing arc per input pin (zistack.char.bench.arcs: the other inputs
+at non-controlling values, timing_sense from the function), NLDM 7x7 cell_rise / cell_fall /
+rise_transition / fall_transition and internal_power (rise_power / fall_power) per arc on the
+kit's TIMING_DELAY_7x7ds1 / POWER_7x7ds1 grid (index_1 input transition, index_2 output load,
+read from the kit's Liberty of the same corner); input pin capacitance measured as the input
+source's charge over its swing (rise/fall, mean and range over the grid); leakage_power per
+state with its `when` and cell_leakage_power (their mean, as the kit does). Ties: function
+"1"/"0" and leakage. Tap: area, pg pins, dont_touch / dont_use. Fill: is_filler_cell,
+dont_touch, dont_use. Every cell has its own cell_footprint (its name), so a resizer matching
+footprints never swaps it for a kit cell.
+
+Latch (CellDef.latch; zs_isolatch_1, transparent while !ISO), written as the kit writes
+sg13g2_dlhq_1: `latch ("IQ","IQN") { enable : "!ISO"; data_in : "A"; }`, Y function "IQ", arcs
+A -> Y (combinational, positive_unate, measured transparent) and ISO -> Y (timing_type
+falling_edge: ISO falling opens the latch; non_unate), and on pin A setup_rising / hold_rising
+against ISO (rise_constraint / fall_constraint, CONSTRAINT_4x4 of the kit) from the bisection
+of zistack.char.measure (its criteria are written there). Leakage: every transparent state and
+each holding state with either stored value (6 states).
+
+Isolation cells (CellDef.iso): `is_isolation_cell : true;` on the cell,
+`isolation_cell_enable_pin : true;` / `isolation_cell_data_pin : true;` on the pins (Liberty
+Reference Manual pin attributes; OpenSTA reads these three) and the enable's polarity and clamp
+on the output pin as `clamp_0_function` / `clamp_1_function` / `clamp_latch_function : "ISO";`
+(the condition under which the output is clamped to 0 / 1 / held). `isolation_enable_condition`
+is not used: the Reference Manual gives it to internally isolated pins of macro cells (with
+always_on). OpenSTA 3.1 ignores the clamp attributes without a warning; the function carries the
+polarity for timing anyway.
+
+Level shifters (CellDef.shift; zs_lsdn_1): `is_level_shifter : true; level_shifter_type : HL;`,
+`input_voltage_range` / `output_voltage_range` on the cell and the pins, the data input with
+`level_shifter_data_pin : true; input_signal_level : VDDH;` and `voltage_map (VDDH, V)` in the
+library at the corner (3.30 / 2.97 / 3.63 V). The input is simulated at that swing (its 50 % and
+20-80 % points are of it, so a rising 3.3 V input crossing the HV threshold early gives a
+negative cell_rise at slow input transitions). The cell has only VDD and VSS pg_pins (see the
+comment written into the cell).
 
 Internal energy (pJ, per output transition): supply energy over the edge's window minus the
 leakage energy over that window, minus C_load * VDD^2 for a rising output (the energy OpenSTA
@@ -32,8 +59,10 @@ from pathlib import Path
 from .. import BUILD, ROOT, kit
 from ..cells import CELLS
 from . import extract, spice
-from .bench import CORNERS, LIB_CORNERS, evaluate, fmt, input_pins, output_pin, when
-from .measure import leak_deck, leak_parse, timing_deck, timing_parse
+from .bench import (CORNERS, LIB_CORNERS, OTHER_SCALE, Dut, arcs, fmt, input_pins, is_latch,
+                    output_pin, when)
+from .measure import (constraint_search, latch_pins, leak_deck, leak_parse, timing_deck,
+                      timing_parse)
 
 LIB = ROOT / "lib"
 RUN = BUILD / "char" / "liberty"
@@ -72,7 +101,25 @@ def kind(cell: str) -> str:
     cd = CELLS[cell]
     if not cd.has_devices:
         return "fill" if "SPACER" in cd.lef_class else "tap"
-    return "comb" if input_pins(cell) else "tie"
+    if not input_pins(cell):
+        return "tie"
+    return "latch" if is_latch(cell) else "comb"
+
+
+def constraint_grid(ck: str) -> tuple[list, list]:
+    """index_1 (constrained pin transition) and index_2 (related pin transition), ns, of the
+    kit's CONSTRAINT_4x4 template."""
+    text = kit_lib(ck).read_text()
+    m = re.search(r"lu_table_template \(CONSTRAINT_4x4\) \{.*?index_1 \(\"([^\"]+)\"\);"
+                  r"\s*index_2 \(\"([^\"]+)\"\);", text, re.S)
+    if not m:
+        raise ValueError(f"{kit_lib(ck)} has no CONSTRAINT_4x4 template")
+    return ([float(x) for x in m.group(1).split(",")], [float(x) for x in m.group(2).split(",")])
+
+
+def _tname(c: str, ck: str, pin: str, i) -> str:
+    """Deck name of one arc's timing run (the first arc keeps the old single-arc name)."""
+    return f"t_{c}_{ck}_{i}" if pin == arcs(c)[0].pin else f"t_{c}_{ck}_{pin}_{i}"
 
 
 # ------------------------------------------------------------------------ characterisation
@@ -85,12 +132,13 @@ def characterize(corners: list, cells: list | None = None, workers: int | None =
         s_idx, l_idx = grid(ck)
         for c in cells:
             k = kind(c)
-            if k == "comb":
-                for i, s in enumerate(s_idx):
-                    name = f"t_{c}_{ck}_{i}"
-                    decks[name] = timing_deck(c, ck, s, l_idx)
-                    plan.append((name, "t", c, ck, i))
-            if k in ("comb", "tie"):
+            if k in ("comb", "latch"):
+                for a in arcs(c):
+                    for i, s in enumerate(s_idx):
+                        name = _tname(c, ck, a.pin, i)
+                        decks[name] = timing_deck(c, ck, s, l_idx, a.pin)
+                        plan.append((name, "t", c, ck, (a.pin, i)))
+            if k in ("comb", "latch", "tie"):
                 name = f"l_{c}_{ck}"
                 decks[name] = leak_deck(c, ck)
                 plan.append((name, "l", c, ck, None))
@@ -104,10 +152,85 @@ def characterize(corners: list, cells: list | None = None, workers: int | None =
         d = data[ck].setdefault(c, {})
         if what == "t":
             s_idx, l_idx = grid(ck)
-            d.setdefault("rows", {})[i] = timing_parse(c, ck, s_idx[i], l_idx, res[name])
+            pin, j = i
+            d.setdefault("arcs", {}).setdefault(pin, {})[j] = timing_parse(
+                c, ck, s_idx[j], l_idx, res[name], pin)
         else:
-            d["leak"] = [(st, p) for st, p, _ in leak_parse(c, res[name])]
+            d["leak"] = [(st, p) for st, p, _ in leak_parse(c, res[name], ck)]
+    for ck in corners:
+        for c in cells:
+            if kind(c) == "latch":
+                t0 = time.monotonic()
+                data[ck][c]["constraints"] = constraints(c, ck, workers)
+                if not quiet:
+                    print(f"[time] liberty setup/hold {c} {ck}: {time.monotonic() - t0:.1f} s",
+                          flush=True)
     return data
+
+
+WARM = 0.25e-9          # half-width of the starting bracket of an inner grid point, s
+
+
+def constraints_key(cell: str, ck: str) -> str:
+    """What the constraint search depends on: the extracted netlist, the bench code, the grid."""
+    import hashlib
+    from . import bench, measure
+    h = hashlib.sha256()
+    for part in (Dut(cell).text, Path(measure.__file__).read_text(), Path(bench.__file__).read_text(),
+                 repr(constraint_grid(ck)), repr(grid(ck)), ck):
+        h.update(part.encode() + b"\0")
+    return h.hexdigest()
+
+
+def constraints(cell: str, ck: str, workers=None) -> dict:
+    """{"setup"|"hold": {"rise"|"fall": 4x4 values (ns)}} of a latch's data pin against the
+    enable's closing edge on the kit's CONSTRAINT_4x4 grid (measure.constraint_search), the
+    worse (larger) of the delay table's smallest and largest load. The four grid corners are
+    searched from [-4, +4] ns; the inner points start from +-WARM about the bilinear
+    interpolation of the corners (widened when that bracket does not hold the answer).
+    The result is kept in build/char/liberty/constraint/<cell>_<ck>.json under
+    constraints_key (netlist, bench code and grid): the same inputs give the same numbers
+    without re-running the search."""
+    cache = RUN / "constraint" / f"{cell}_{ck}.json"
+    key = constraints_key(cell, ck)
+    if cache.exists():
+        d = json.loads(cache.read_text())
+        if d.get("key") == key:
+            return d["values"]
+    ci, ri = constraint_grid(ck)
+    _, l_idx = grid(ck)
+    loads = (l_idx[0], l_idx[-1])
+    series = [(chk, e, ld) for chk in ("setup", "hold") for e in ("rise", "fall") for ld in loads]
+    corner_ij = [(0, 0), (0, len(ri) - 1), (len(ci) - 1, 0), (len(ci) - 1, len(ri) - 1)]
+    run_dir = RUN / "constraint" / f"{cell}_{ck}"
+
+    def run(decks):
+        return spice.run_many(decks, run_dir, workers, quiet=True)
+
+    def pt(sr, i, j):
+        return (sr[0], sr[1], ci[i], ri[j], sr[2])
+    found = constraint_search(cell, ck, [pt(sr, i, j) for sr in series for i, j in corner_ij], run)
+    start, inner = {}, []
+    for sr in series:
+        v00, v03, v30, v33 = (found[pt(sr, i, j)] for i, j in corner_ij)
+        for i in range(len(ci)):
+            for j in range(len(ri)):
+                if (i, j) in corner_ij:
+                    continue
+                x = (ci[i] - ci[0]) / (ci[-1] - ci[0])
+                y = (ri[j] - ri[0]) / (ri[-1] - ri[0])
+                guess = (1 - x) * (1 - y) * v00 + (1 - x) * y * v03 + x * (1 - y) * v30 + x * y * v33
+                start[pt(sr, i, j)] = (guess - WARM, guess + WARM)
+                inner.append(pt(sr, i, j))
+    found.update(constraint_search(cell, ck, inner, run, start=start))
+    out = {}
+    for chk in ("setup", "hold"):
+        for e in ("rise", "fall"):
+            out.setdefault(chk, {})[e] = [[max(found[(chk, e, sd, se, ld)] for ld in loads) * 1e9
+                                           for se in ri] for sd in ci]
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "values": out}, indent=1) + "\n")
+    return out
 
 
 # ------------------------------------------------------------------------ writing
@@ -168,7 +291,8 @@ def header(ck: str, s_idx, l_idx) -> list:
         "  slew_lower_threshold_pct_rise : 20;",
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_upper_threshold_pct_rise : 80;",
-        f"  voltage_map (VDD, {c.vdd:g});",
+        f"  voltage_map (VDD, {c.vdd:g});"] + [
+        f"  voltage_map ({o}, {fmt(round(v * OTHER_SCALE[ck], 6))});" for o, v in others()] + [
         "  voltage_map (VSS, 0);",
         f"  operating_conditions ({lib}) {{",
         "    process : 1;",
@@ -188,7 +312,24 @@ def header(ck: str, s_idx, l_idx) -> list:
         f"    index_1 ({_row(s_idx)});",
         f"    index_2 ({_row(l_idx)});",
         "  }",
-    ]
+    ] + (constraint_template(ck) if any(kind(x) == "latch" for x in CELLS) else [])
+
+
+def others() -> list:
+    """(supply name, nominal V) of the other domains of the level shifters, once each."""
+    seen = {}
+    for c in sorted(CELLS):
+        sh = CELLS[c].shift
+        if sh is not None:
+            seen.setdefault(sh.other, sh.other_volts)
+    return sorted(seen.items())
+
+
+def constraint_template(ck: str) -> list:
+    ci, ri = constraint_grid(ck)
+    return ["  lu_table_template (CONSTRAINT_4x4) {", "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;", f"    index_1 ({_row(ci)});",
+            f"    index_2 ({_row(ri)});", "  }"]
 
 
 PG = ['    pg_pin (VDD) {', '      pg_type : primary_power;', '      voltage_name : "VDD";', '    }',
@@ -196,51 +337,123 @@ PG = ['    pg_pin (VDD) {', '      pg_type : primary_power;', '      voltage_nam
 REL = ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
 
 
+def _ctable(name: str, ci, ri, vals, ind: str) -> list:
+    out = [f"{ind}{name} (CONSTRAINT_4x4) {{", f"{ind}  index_1 ({_row(ci)});",
+           f"{ind}  index_2 ({_row(ri)});", f"{ind}  values ( \\"]
+    for i in range(len(ci)):
+        sep = ", \\" if i < len(ci) - 1 else " \\"
+        out.append(f"{ind}    {_row(vals[i])}{sep}")
+    return out + [f"{ind}  );", f"{ind}}}"]
+
+
+def _cap(name: str, rows) -> list:
+    cr = [r["cin_rise"] for row in rows for r in row]
+    cf = [r["cin_fall"] for row in rows for r in row]
+    mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
+    return [f"      capacitance : {fmt((mr + mf) / 2)};",
+            f"      rise_capacitance : {fmt(mr)};",
+            f"      rise_capacitance_range ({fmt(min(cr))}, {fmt(max(cr))});",
+            f"      fall_capacitance : {fmt(mf)};",
+            f"      fall_capacitance_range ({fmt(min(cf))}, {fmt(max(cf))});"]
+
+
+def _volts(x: float) -> str:
+    return fmt(round(x, 6))
+
+
+def shift_cells() -> list:
+    return [c for c in sorted(CELLS) if CELLS[c].shift is not None]
+
+
 def cell_text(ck: str, cell: str, d: dict, s_idx, l_idx) -> list:
     k = kind(cell)
+    cd = CELLS[cell]
     out = [f"  cell ({cell}) {{", f"    area : {fmt(area(cell))};", f'    cell_footprint : "{cell}";']
     if k in ("tap", "fill"):
         out += ["    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
         if k == "fill":
             out.append("    is_filler_cell : true;")
         return out + PG + ["  }"]
+    iso, sh = cd.iso, cd.shift
+    if iso is not None:
+        out += [f"    /* isolation cell: {iso.enable} = {iso.enable_level} clamps {output_pin(cell)} "
+                f"{'to ' + iso.clamp if iso.clamp in ('0', '1') else 'at its last value'} (see "
+                f"clamp_*_function on the output) */", "    is_isolation_cell : true;"]
+    if sh is not None:
+        lo, hi = sh.input_volts
+        out += [f"    /* {sh.kind} level shifter from the {sh.other} domain ({sh.other_volts:g} V "
+                "nominal) to VDD. It has no VDDH pg_pin because the cell has no VDDH pin: its "
+                "thick-oxide (sg13_hv) input stage runs from VDD, and only its gates see the "
+                f"{sh.other} swing, so the input's level is named by input_signal_level (the "
+                f"{sh.other} voltage_map) and bounded by input_voltage_range. */",
+                "    is_level_shifter : true;", f"    level_shifter_type : {sh.kind};",
+                f"    input_voltage_range ({_volts(lo)}, {_volts(hi)});",
+                f"    output_voltage_range ({_volts(CORNERS['slow'].vdd)}, "
+                f"{_volts(CORNERS['fast'].vdd)});"]
     leak = d["leak"]
     out.append(f"    cell_leakage_power : {fmt(sum(p for _, p in leak) / len(leak) * 1e12)};")
-    if k == "comb":
+    if k in ("comb", "latch"):
         for st, p in leak:
             out += ["    leakage_power () {", f"      value : {fmt(p * 1e12)};",
                     f'      when : "{when(cell, st)}";', "    }"]
     out += PG
     o = output_pin(cell)
-    func = CELLS[cell].function.split("=", 1)[1].strip()
+    func = cd.function.split("=", 1)[1].strip()
     if k == "tie":
         return out + [f"    pin ({o}) {{", '      direction : "output";', f'      function : "{func}";']\
             + REL + ["    }", "  }"]
-    a = input_pins(cell)[0]
-    rows = [d["rows"][i] for i in range(len(s_idx))]
-    sense = "negative_unate" if evaluate(cell, {a: 1}) < evaluate(cell, {a: 0}) else "positive_unate"
-    out += [f"    pin ({o}) {{", '      direction : "output";', f'      function : "{func}";'] + REL + [
-        f"      min_capacitance : {fmt(l_idx[0])};", f"      max_capacitance : {fmt(l_idx[-1])};",
-        "      timing () {", f'        related_pin : "{a}";', f"        timing_sense : {sense};",
-        "        timing_type : combinational;"]
-    for t in TABLES:
-        out += _table(t, "TIMING_DELAY_7x7ds1", s_idx, l_idx, rows, t, "        ")
-    out += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
-    for t in POWER:
-        out += _table(t, "POWER_7x7ds1", s_idx, l_idx, rows, t, "        ")
-    out += ["      }", "    }"]
-    cr = [r["cin_rise"] for row in rows for r in row]
-    cf = [r["cin_fall"] for row in rows for r in row]
-    mr, mf = sum(cr) / len(cr), sum(cf) / len(cf)
-    out += [f"    pin ({a}) {{", '      direction : "input";'] + REL + [
-        f"      max_transition : {fmt(s_idx[-1])};",
-        f"      capacitance : {fmt((mr + mf) / 2)};",
-        f"      rise_capacitance : {fmt(mr)};",
-        f"      rise_capacitance_range ({fmt(min(cr))}, {fmt(max(cr))});",
-        f"      fall_capacitance : {fmt(mf)};",
-        f"      fall_capacitance_range ({fmt(min(cf))}, {fmt(max(cf))});",
-        "    }", "  }"]
-    return out
+    tabs = {pin: [d["arcs"][pin][i] for i in range(len(s_idx))] for pin in d["arcs"]}
+    out += [f"    pin ({o}) {{", '      direction : "output";',
+            f'      function : "{"IQ" if k == "latch" else func}";']
+    if iso is not None:
+        lvl = iso.enable if iso.enable_level else f"!{iso.enable}"
+        attr = {"0": "clamp_0_function", "1": "clamp_1_function"}.get(iso.clamp, "clamp_latch_function")
+        out.append(f'      {attr} : "{lvl}";')
+    out += REL
+    if sh is not None:
+        out.append(f"      output_voltage_range ({_volts(CORNERS['slow'].vdd)}, "
+                   f"{_volts(CORNERS['fast'].vdd)});")
+    out += [f"      min_capacitance : {fmt(l_idx[0])};", f"      max_capacitance : {fmt(l_idx[-1])};"]
+    for ar in arcs(cell):
+        rows = tabs[ar.pin]
+        out += ["      timing () {", f'        related_pin : "{ar.pin}";',
+                f"        timing_sense : {ar.sense};", f"        timing_type : {ar.timing_type};"]
+        for t in TABLES:
+            out += _table(t, "TIMING_DELAY_7x7ds1", s_idx, l_idx, rows, t, "        ")
+        out.append("      }")
+    for ar in arcs(cell):
+        out += ["      internal_power () {", f'        related_pin : "{ar.pin}";']
+        for t in POWER:
+            out += _table(t, "POWER_7x7ds1", s_idx, l_idx, tabs[ar.pin], t, "        ")
+        out.append("      }")
+    out.append("    }")
+    for ar in arcs(cell):
+        a = ar.pin
+        out += [f"    pin ({a}) {{", '      direction : "input";']
+        if iso is not None:
+            out.append(f"      isolation_cell_{'enable' if a == iso.enable else 'data'}_pin : true;")
+        if sh is not None:
+            lo, hi = sh.input_volts
+            out += ["      level_shifter_data_pin : true;", f"      input_signal_level : {sh.other};",
+                    f"      input_voltage_range ({_volts(lo)}, {_volts(hi)});"]
+        out += REL + [f"      max_transition : {fmt(s_idx[-1])};"] + _cap(a, tabs[a])
+        if k == "latch" and a == latch_pins(cell)[0]:
+            e = latch_pins(cell)[1]
+            closing = "rising" if latch_pins(cell)[2] == 0 else "falling"
+            for chk in ("hold", "setup"):
+                out += ["      timing () {", f'        related_pin : "{e}";',
+                        f"        timing_type : {chk}_{closing};"]
+                ci, ri = constraint_grid(ck)
+                for edge in ("rise", "fall"):
+                    out += _ctable(f"{edge}_constraint", ci, ri, d["constraints"][chk][edge],
+                                   "        ")
+                out.append("      }")
+        out.append("    }")
+    if k == "latch":
+        dp, e, on = latch_pins(cell)
+        out += ['    latch ("IQ","IQN") {', f'      enable : "{cd.latch}";', f'      data_in : "{dp}";',
+                "    }"]
+    return out + ["  }"]
 
 
 def write_lib(ck: str, data: dict, out_dir: Path = LIB) -> Path:
@@ -267,17 +480,20 @@ def generate(corners: list, out_dir: Path = LIB, workers: int | None = None, qui
 
 # ------------------------------------------------------------------------ reading back
 def read_tables(text: str, cell: str) -> dict:
-    """{table name: (index_1, index_2, values[i][j])} of a cell's timing/power groups."""
+    """{(related pin, table name): (index_1, index_2, values[i][j])} of a cell's timing and
+    internal_power groups (7x7 tables)."""
     m = re.search(rf"^  cell \({re.escape(cell)}\) \{{(.*?)^  \}}", text, re.S | re.M)
     if not m:
         raise KeyError(f"no cell {cell} in the Liberty text")
     out = {}
-    for t in re.finditer(r"(\w+) \((?:TIMING_DELAY|POWER)_7x7ds1\) \{\s*index_1 \(\"([^\"]+)\"\);"
-                         r"\s*index_2 \(\"([^\"]+)\"\);\s*values \((.*?)\);", m.group(1), re.S):
-        i1 = [float(x) for x in t.group(2).split(",")]
-        i2 = [float(x) for x in t.group(3).split(",")]
-        vals = [[float(x) for x in row.split(",")] for row in re.findall(r"\"([^\"]+)\"", t.group(4))]
-        out[t.group(1)] = (i1, i2, vals)
+    for grp in re.split(r"\n\s*(?=timing \(\) \{|internal_power \(\) \{)", m.group(1))[1:]:
+        rel = re.search(r'related_pin : "([^"]+)";', grp)
+        for t in re.finditer(r"(\w+) \((?:TIMING_DELAY|POWER)_7x7ds1\) \{\s*index_1 \(\"([^\"]+)\"\);"
+                             r"\s*index_2 \(\"([^\"]+)\"\);\s*values \((.*?)\);", grp, re.S):
+            i1 = [float(x) for x in t.group(2).split(",")]
+            i2 = [float(x) for x in t.group(3).split(",")]
+            vals = [[float(x) for x in row.split(",")] for row in re.findall(r"\"([^\"]+)\"", t.group(4))]
+            out[(rel.group(1) if rel else "", t.group(1))] = (i1, i2, vals)
     return out
 
 
@@ -299,20 +515,28 @@ OFFGRID = (0.25, 0.05)        # ns, pF: between 0.174/0.3294 ns and 0.039/0.0648
 
 
 def offgrid_sim(ck: str, cells: list, point=OFFGRID, workers=None) -> dict:
-    """Simulate every cell's arcs at an off-grid (input transition ns, load pF): cell -> values."""
-    decks = {f"og_{c}_{ck}": timing_deck(c, ck, point[0], [point[1]]) for c in cells}
-    res = spice.run_many(decks, RUN / "offgrid", workers, quiet=True)
-    return {c: timing_parse(c, ck, point[0], [point[1]], res[f"og_{c}_{ck}"])[0] for c in cells}
+    """Simulate every cell's arcs at an off-grid (input transition ns, load pF):
+    cell -> {related pin: values}."""
+    decks = {f"og_{c}_{ck}" + ("" if i == 0 else f"_{a.pin}"): (c, a.pin,
+             timing_deck(c, ck, point[0], [point[1]], a.pin))
+             for c in cells for i, a in enumerate(arcs(c))}
+    res = spice.run_many({n: x[2] for n, x in decks.items()}, RUN / "offgrid", workers, quiet=True)
+    out = {}
+    for n, (c, pin, _) in decks.items():
+        out.setdefault(c, {})[pin] = timing_parse(c, ck, point[0], [point[1]], res[n], pin)[0]
+    return out
 
 
 def offgrid_compare(text: str, sims: dict, point=OFFGRID) -> list:
-    """[(cell, table, bilinear value from the Liberty text, simulated, relative error)]"""
+    """[(cell, related pin, table, bilinear value from the Liberty text, simulated,
+    relative error)] for every arc of every cell."""
     out = []
-    for c, sim in sims.items():
+    for c, per_pin in sims.items():
         tabs = read_tables(text, c)
-        for t in TABLES:
-            lib = bilinear(*tabs[t], *point)
-            out.append((c, t, lib, sim[t], abs(lib - sim[t]) / sim[t]))
+        for pin, sim in per_pin.items():
+            for t in TABLES:
+                lib = bilinear(*tabs[(pin, t)], *point)
+                out.append((c, pin, t, lib, sim[t], abs(lib - sim[t]) / sim[t]))
     return out
 
 
@@ -320,7 +544,7 @@ def offgrid_check(lib_file: Path, ck: str, cells: list, point=OFFGRID, workers=N
                   limit: float = 0.10) -> list:
     """The failing rows (relative error above `limit`) of offgrid_compare on a Liberty file."""
     rows = offgrid_compare(Path(lib_file).read_text(), offgrid_sim(ck, cells, point, workers), point)
-    return [r for r in rows if r[4] > limit]
+    return [r for r in rows if r[5] > limit]
 
 
 def main(argv=None):

@@ -1,21 +1,61 @@
-"""Measurement decks on the extracted netlists (and kit cells): NLDM timing/power/input charge,
-leakage per input state, FO4 delay. Each deck is one ngspice process.
+"""Measurement decks on the extracted netlists (and kit cells): NLDM timing/power/input charge
+per timing arc, latch setup/hold, leakage per input state, FO4 delay. Each deck is one ngspice
+process.
 
-Timing deck (one per cell x corner x input slew): one copy of the cell per output load, each
-with its own supply and its own input source, so every copy's supply energy and input charge
-is measured alone. The input is a linear ramp whose 20-80 % time is the table's input
-transition (0-100 % = slew / 0.6); it rises at t1 (output falls), then falls at t2 (output
-rises). Delays 50 % -> 50 %, output transitions 20-80 % (the kit's thresholds,
-slew_derate_from_library 1). Stack gate nodes start in the wanted state (nodeset).
+Timing deck (one per cell x arc x corner x input slew): one copy of the cell per output load,
+each with its own supply and its own input source, so every copy's supply energy and input
+charge is measured alone. The arc's input (zistack.char.bench.arcs: one arc per input pin) is a
+linear ramp whose 20-80 % time is the table's input transition (0-100 % = slew / 0.6); the other
+inputs sit at the arc's non-controlling side values (DC sources). The input rises at t1, then
+falls at t2; the output falls then rises (negative unate) or rises then falls (positive unate).
+Delays input 50 % -> output 50 %, output transitions 20-80 % (the kit's thresholds,
+slew_derate_from_library 1). A level shifter's input swings 0 -> its other domain's supply at
+the corner (bench.in_high: 3.30 / 2.97 / 3.63 V at typ / slow / fast), so its 50 % and 20-80 %
+points are of that swing. Stack gate nodes start in the wanted state (nodeset).
+
+Latch opening arc (edge_deck: the enable pin's edge that makes the latch transparent, kit
+dlhq_1 style timing_type rising_edge / falling_edge, non_unate): per copy the latch is closed
+holding 0, the data pin goes to 1 while it is closed (the output must hold), then the enable
+opens the latch (output rises: cell_rise), closes it again holding 1, the data goes to 0 and the
+enable opens it (output falls: cell_fall). Delay from the enable's 50 % on its opening edge.
+
+Latch setup / hold (constraint_deck, searched by constraint_search from liberty.constraints):
+data pin against the closing edge of the enable, 50 % to 50 %, for a rising and a falling data
+edge, on the kit's CONSTRAINT_4x4 grid (data transition x enable transition). Pass criteria
+(per copy; all copies share one enable source):
+  setup: the data changes `offset` before the closing edge (it was at the old value since the
+         start, latch transparent); the output must show the new value (past 90 % / under 10 %
+         of VDD) T_CHECK = 5 ns after the closing edge and at the end (T_AFTER = 8 ns after),
+         and its data 50 % -> output 50 % delay must be at most SETUP_PUSHOUT = 1.1 x that of a
+         reference copy whose data changes CONSTRAINT_SPAN (or more) early (the usual 10 %
+         push-out).
+  hold:  the latch closes holding the old value; the data changes `offset` after the closing
+         edge; the output must stay within 10 % of VDD of the old value over the whole time
+         from the start of the closing edge to the end (a glitch over 10 % fails).
+The constraint is the smallest passing offset, searched by k-section (constraint_search):
+CONSTRAINT_COPIES = 7 offsets inside the bracket per ngspice run (and its two ends on the first
+run, which must fail / pass, else the bracket is widened), the bracket narrowed to the last
+failing / first passing pair until it is under CONSTRAINT_RES = 10 ps; the passing end is
+reported (pessimistic by at most 10 ps, and by the first pass after the last failure if the
+pattern is not monotone). liberty.constraints starts the four grid corners from
+[-4, +4] ns and the inner points from +-0.25 ns about the corners' bilinear interpolation, and
+runs every point at the smallest and the largest load of the delay table, the larger value
+kept: the isolation latch's output is its storage node, so its setup grows with the load.
+On the kit's sg13g2_dlhq_1 (its schematic netlist) the method gives setup 0.195 / 0.031 ns and
+hold -0.170 / -0.025 ns (data rise / fall, 2nd/2nd index), the kit's Liberty 0.191 / 0.033 and
+-0.173 / -0.025 ns (tests/test_char_arcs.py).
 """
 import math
 
-from .bench import CORNERS, Dut, fmt, header, input_pins, output_pin
+from .bench import (CORNERS, Dut, arc as arc_of, arcs, cdef, fmt, full_states, header, in_high,
+                    input_pins, is_latch, output_pin)
 
 T1 = 0.1e-9
 WINDOW = 40e-9           # after each input ramp: the slowest edge (rxstc_1, ss, 0.3 pF) ends in < 20 ns
 OPTIONS = ".options reltol=1e-4 trtol=1"   # checked against tstep 1 ps: delays within 1 %
 TSTEP = "200p"
+TGAP = 2e-9              # latch decks: settling after a closing edge / a data edge while closed
+KEYS = ("df", "dr", "sf", "sr", "qf", "qr", "lf", "lr", "cr", "cf", "ya", "yb")
 
 
 def ramp(slew: float) -> float:
@@ -30,24 +70,44 @@ def times(slew_ns: float):
     return tr, t2, tend
 
 
-def timing_deck(cell: str, ck: str, slew_ns: float, loads_pf: list) -> str:
+def _side_sources(d, j, side, vin, nets) -> list:
+    """DC sources for an arc's side inputs of copy j (net s<j>_<pin>)."""
+    out = []
+    for p, val in side:
+        n = f"s{j}_{p.lower()}"
+        out.append(f"Vs{j}_{p.lower()} {n} 0 {fmt(val * vin)}")
+        nets[p] = n
+    return out
+
+
+def timing_deck(cell: str, ck: str, slew_ns: float, loads_pf: list, pin: str | None = None) -> str:
+    """NLDM deck of one arc (default: the first input's)."""
+    ar = arc_of(cell, pin)
+    if ar.edge:
+        return edge_deck(cell, ck, slew_ns, loads_pf, ar.pin)
     c = CORNERS[ck]
     d = Dut(cell)
-    a, y = input_pins(cell)[0], output_pin(cell)
-    v = c.vdd
+    a, y = ar.pin, output_pin(cell)
+    v, vin = c.vdd, in_high(cell, ck, ar.pin)
     tr, t2, tend = times(slew_ns)
-    lines = [header(c, [d], f"NLDM timing of {cell} (extracted), input transition {fmt(slew_ns)} ns,"
-                            f" loads {', '.join(fmt(x) for x in loads_pf)} pF"), OPTIONS]
+    what = "" if len(arcs(cell)) == 1 else f" arc {a} -> {y} ({ar.sense})"
+    lines = [header(c, [d], f"NLDM timing of {cell} (extracted){what}, input transition "
+                            f"{fmt(slew_ns)} ns, loads {', '.join(fmt(x) for x in loads_pf)} pF"),
+             OPTIONS]
     ctl = [".control", "set noaskquit", "set num_threads=1", f"tran {TSTEP} {fmt(tend)}"]
-    vh, v20, v80 = v / 2, 0.2 * v, 0.8 * v
+    vh, v20, v80, vih = v / 2, 0.2 * v, 0.8 * v, vin / 2
+    first, second = ("fall", "rise") if ar.sense == "negative_unate" else ("rise", "fall")
     for j, cl in enumerate(loads_pf):
+        nets = {a: f"a{j}", y: f"y{j}", "VDD": f"vdd{j}", "VSS": "0"}
         lines += [f"Vdd{j} vdd{j} 0 {fmt(v)}",
-                  f"Va{j} a{j} 0 PWL(0 0 {fmt(T1)} 0 {fmt(T1 + tr)} {fmt(v)} {fmt(t2)} {fmt(v)} "
-                  f"{fmt(t2 + tr)} 0)",
-                  d.inst(f"X{j}", **{a: f"a{j}", y: f"y{j}", "VDD": f"vdd{j}", "VSS": "0"}),
-                  f"Cl{j} y{j} 0 {fmt(cl * 1e-12)}", d.nodesets(f"X{j}", v)]
-        ctl += [f"meas tran df{j} trig v(a{j}) val={fmt(vh)} rise=1 targ v(y{j}) val={fmt(vh)} fall=1",
-                f"meas tran dr{j} trig v(a{j}) val={fmt(vh)} fall=1 targ v(y{j}) val={fmt(vh)} rise=1",
+                  f"Va{j} a{j} 0 PWL(0 0 {fmt(T1)} 0 {fmt(T1 + tr)} {fmt(vin)} {fmt(t2)} {fmt(vin)} "
+                  f"{fmt(t2 + tr)} 0)"]
+        lines += _side_sources(d, j, ar.side, vin, nets)
+        lines += [d.inst(f"X{j}", **nets), f"Cl{j} y{j} 0 {fmt(cl * 1e-12)}", d.nodesets(f"X{j}", v)]
+        ctl += [f"meas tran df{j} trig v(a{j}) val={fmt(vih)} {'rise' if first == 'fall' else 'fall'}=1 "
+                f"targ v(y{j}) val={fmt(vh)} fall=1",
+                f"meas tran dr{j} trig v(a{j}) val={fmt(vih)} {'fall' if first == 'fall' else 'rise'}=1 "
+                f"targ v(y{j}) val={fmt(vh)} rise=1",
                 f"meas tran sf{j} trig v(y{j}) val={fmt(v80)} fall=1 targ v(y{j}) val={fmt(v20)} fall=1",
                 f"meas tran sr{j} trig v(y{j}) val={fmt(v20)} rise=1 targ v(y{j}) val={fmt(v80)} rise=1",
                 f"meas tran qf{j} integ i(vdd{j}) from={fmt(T1)} to={fmt(t2)}",
@@ -58,50 +118,281 @@ def timing_deck(cell: str, ck: str, slew_ns: float, loads_pf: list) -> str:
                 f"meas tran cf{j} integ i(va{j}) from={fmt(t2)} to={fmt(tend)}",
                 f"meas tran ya{j} find v(y{j}) at={fmt(t2 - 1e-12)}",
                 f"meas tran yb{j} find v(y{j}) at={fmt(tend - 1e-12)}",
-                "echo RESULT " + " ".join(f"{k}{j} $&{k}{j}" for k in
-                                          ("df", "dr", "sf", "sr", "qf", "qr", "lf", "lr", "cr", "cf",
-                                           "ya", "yb"))]
+                "echo RESULT " + " ".join(f"{k}{j} $&{k}{j}" for k in KEYS)]
     ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
+
+
+def edge_times(slew_ns: float):
+    """Latch opening-arc deck: (tr, close1, data1, open1, close2, data2, open2, end)."""
+    tr = ramp(slew_ns * 1e-9)
+    c1 = T1
+    d1 = c1 + tr + TGAP
+    o1 = d1 + tr + TGAP
+    c2 = o1 + tr + WINDOW
+    d2 = c2 + tr + TGAP
+    o2 = d2 + tr + TGAP
+    return tr, c1, d1, o1, c2, d2, o2, o2 + tr + WINDOW
+
+
+def _pwl(points: list) -> str:
+    return "PWL(" + " ".join(fmt(x) for x in points) + ")"
+
+
+def edge_deck(cell: str, ck: str, slew_ns: float, loads_pf: list, pin: str) -> str:
+    """The latch opening arc from enable `pin` (see the module text); the enable's transition is
+    the table's input transition, the data edges use the same ramp."""
+    ar = arc_of(cell, pin)
+    c = CORNERS[ck]
+    d = Dut(cell)
+    e, y = ar.pin, output_pin(cell)
+    data = [p for p in input_pins(cell) if p != e]
+    if len(data) != 1:
+        raise ValueError(f"{cell}: the latch bench knows one data pin and one enable, not {data}")
+    dp = data[0]
+    v = c.vdd
+    on = 0 if ar.edge == "fall" else 1          # enable level that makes the latch transparent
+    von, voff = on * v, (1 - on) * v
+    tr, c1, d1, o1, c2, d2, o2, tend = edge_times(slew_ns)
+    en = [0, von, c1, von, c1 + tr, voff, o1, voff, o1 + tr, von, c2, von, c2 + tr, voff,
+          o2, voff, o2 + tr, von]
+    dd = [0, 0, d1, 0, d1 + tr, v, d2, v, d2 + tr, 0]
+    lines = [header(c, [d], f"latch opening arc of {cell} (extracted): {e} {ar.edge} -> {y}, "
+                            f"input transition {fmt(slew_ns)} ns, loads "
+                            f"{', '.join(fmt(x) for x in loads_pf)} pF"), OPTIONS]
+    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran {TSTEP} {fmt(tend)}"]
+    vh, v20, v80 = v / 2, 0.2 * v, 0.8 * v
+    # enable charge: its rising and its falling edge (closing c1 .. d1, opening o1 .. c2)
+    w_close, w_open = (c1, d1), (o1, c2)
+    w_rise, w_fall = (w_close, w_open) if on == 0 else (w_open, w_close)
+    for j, cl in enumerate(loads_pf):
+        lines += [f"Vdd{j} vdd{j} 0 {fmt(v)}", f"Ve{j} e{j} 0 {_pwl(en)}", f"Vd{j} d{j} 0 {_pwl(dd)}",
+                  d.inst(f"X{j}", **{e: f"e{j}", dp: f"d{j}", y: f"y{j}", "VDD": f"vdd{j}",
+                                     "VSS": "0"}),
+                  f"Cl{j} y{j} 0 {fmt(cl * 1e-12)}"] + _nonempty(d.nodesets(f"X{j}", v))
+        ctl += [f"meas tran dr{j} trig v(e{j}) val={fmt(vh)} {ar.edge}=1 targ v(y{j}) val={fmt(vh)} rise=1",
+                f"meas tran df{j} trig v(e{j}) val={fmt(vh)} {ar.edge}=2 targ v(y{j}) val={fmt(vh)} fall=1",
+                f"meas tran sf{j} trig v(y{j}) val={fmt(v80)} fall=1 targ v(y{j}) val={fmt(v20)} fall=1",
+                f"meas tran sr{j} trig v(y{j}) val={fmt(v20)} rise=1 targ v(y{j}) val={fmt(v80)} rise=1",
+                f"meas tran qr{j} integ i(vdd{j}) from={fmt(o1)} to={fmt(c2)}",
+                f"meas tran qf{j} integ i(vdd{j}) from={fmt(o2)} to={fmt(tend)}",
+                f"meas tran lr{j} avg i(vdd{j}) from={fmt(c2 - 1e-9)} to={fmt(c2)}",
+                f"meas tran lf{j} avg i(vdd{j}) from={fmt(tend - 1e-9)} to={fmt(tend)}",
+                f"meas tran cr{j} integ i(ve{j}) from={fmt(w_rise[0])} to={fmt(w_rise[1])}",
+                f"meas tran cf{j} integ i(ve{j}) from={fmt(w_fall[0])} to={fmt(w_fall[1])}",
+                f"meas tran y0{j} find v(y{j}) at={fmt(o1 - 1e-12)}",
+                f"meas tran ya{j} find v(y{j}) at={fmt(c2 - 1e-12)}",
+                f"meas tran y1{j} find v(y{j}) at={fmt(o2 - 1e-12)}",
+                f"meas tran yb{j} find v(y{j}) at={fmt(tend - 1e-12)}",
+                "echo RESULT " + " ".join(f"{k}{j} $&{k}{j}" for k in KEYS + ("y0", "y1"))]
+    ctl += [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def _nonempty(*lines) -> list:
+    return [x for x in lines if x]
 
 
 class MeasureError(RuntimeError):
     pass
 
 
-def timing_parse(cell: str, ck: str, slew_ns: float, loads_pf: list, r: dict) -> list:
+def timing_parse(cell: str, ck: str, slew_ns: float, loads_pf: list, r: dict,
+                 pin: str | None = None) -> list:
     """Per load: dict of cell_rise, cell_fall, rise_transition, fall_transition (ns),
-    rise_power, fall_power (pJ, internal), cin_rise, cin_fall (pF)."""
-    v = CORNERS[ck].vdd
-    tr, t2, tend = times(slew_ns)
+    rise_power, fall_power (pJ, internal), cin_rise, cin_fall (pF) of one arc."""
+    ar = arc_of(cell, pin)
+    v, vin = CORNERS[ck].vdd, in_high(cell, ck, ar.pin)
+    if ar.edge:
+        tr, c1, d1, o1, c2, d2, o2, tend = edge_times(slew_ns)
+        w_rise, w_fall = (o1, c2), (o2, tend)
+        first_rise = True
+        vin = v
+    else:
+        tr, t2, tend = times(slew_ns)
+        first_rise = ar.sense != "negative_unate"
+        w1, w2 = (T1, t2), (t2, tend)
+        w_rise, w_fall = (w1, w2) if first_rise else (w2, w1)
     out = []
     for j, cl in enumerate(loads_pf):
-        g = {k: r.get(f"{k}{j}", math.nan) for k in
-             ("df", "dr", "sf", "sr", "qf", "qr", "lf", "lr", "cr", "cf", "ya", "yb")}
+        keys = KEYS + (("y0", "y1") if ar.edge else ())
+        g = {k: r.get(f"{k}{j}", math.nan) for k in keys}
         bad = [k for k, x in g.items() if not (x == x)]
         if bad:
-            raise MeasureError(f"{cell} {ck} slew {slew_ns} load {cl}: measurement(s) {bad} failed")
-        if not (g["ya"] < 0.02 * v and g["yb"] > 0.98 * v):
-            raise MeasureError(f"{cell} {ck} slew {slew_ns} load {cl}: output not settled "
+            raise MeasureError(f"{cell} {ar.pin} {ck} slew {slew_ns} load {cl}: measurement(s) {bad} failed")
+        lo, hi = (g["ya"], g["yb"]) if not first_rise else (g["yb"], g["ya"])
+        if not (lo < 0.02 * v and hi > 0.98 * v):
+            raise MeasureError(f"{cell} {ar.pin} {ck} slew {slew_ns} load {cl}: output not settled "
                                f"({g['ya']:.3g} V, {g['yb']:.3g} V) within the {WINDOW * 1e9:g} ns window")
-        e_fall = -v * g["qf"] + v * g["lf"] * (t2 - T1)          # J; lf, lr are i(vdd) < 0
-        e_rise = -v * g["qr"] + v * g["lr"] * (tend - t2) - cl * 1e-12 * v * v
+        if ar.edge and not (g["y0"] < 0.02 * v and g["y1"] > 0.98 * v):
+            raise MeasureError(f"{cell} {ar.pin} {ck} slew {slew_ns} load {cl}: the closed latch did "
+                               f"not hold ({g['y0']:.3g} V before opening to 1, {g['y1']:.3g} V "
+                               "before opening to 0)")
+        if ar.edge:
+            q_rise, q_fall, l_rise, l_fall = g["qr"], g["qf"], g["lr"], g["lf"]
+        elif first_rise:     # windows: qf/lf first (T1..t2), qr/lr second (t2..tend)
+            q_rise, q_fall, l_rise, l_fall = g["qf"], g["qr"], g["lf"], g["lr"]
+        else:
+            q_rise, q_fall, l_rise, l_fall = g["qr"], g["qf"], g["lr"], g["lf"]
+        e_fall = -v * q_fall + v * l_fall * (w_fall[1] - w_fall[0])     # J; l* are i(vdd) < 0
+        e_rise = -v * q_rise + v * l_rise * (w_rise[1] - w_rise[0]) - cl * 1e-12 * v * v
         out.append({"cell_fall": g["df"] * 1e9, "cell_rise": g["dr"] * 1e9,
                     "fall_transition": g["sf"] * 1e9, "rise_transition": g["sr"] * 1e9,
                     "fall_power": e_fall * 1e12, "rise_power": e_rise * 1e12,
-                    "cin_rise": abs(g["cr"]) / v * 1e12, "cin_fall": abs(g["cf"]) / v * 1e12})
+                    "cin_rise": abs(g["cr"]) / vin * 1e12, "cin_fall": abs(g["cf"]) / vin * 1e12})
     return out
 
 
+# ------------------------------------------------------------------------ latch setup / hold
+CONSTRAINT_COPIES = 7       # offsets inside the bracket per ngspice run (+ its ends on the first)
+CONSTRAINT_SPAN = 4e-9      # initial bracket [-SPAN, +SPAN] s
+CONSTRAINT_RES = 10e-12     # stop when the bracket is narrower, s
+CONSTRAINT_MAX = 32e-9      # the bracket may grow to [-MAX, +MAX] when its ends do not fail/pass
+T_CHECK = 5e-9              # setup: output checked this long after the closing edge ...
+T_AFTER = 8e-9              # ... and at the end, this long after it
+SETUP_PUSHOUT = 1.1         # setup: data -> output delay at most this x the early-data delay
+
+
+def latch_pins(cell: str) -> tuple:
+    """(data pin, enable pin, enable level that makes the latch transparent)."""
+    en = [a for a in arcs(cell) if a.edge]
+    if len(en) != 1 or len(input_pins(cell)) != 2:
+        raise ValueError(f"{cell}: the latch benches know one data pin and one enable")
+    e = en[0]
+    dp = [p for p in input_pins(cell) if p != e.pin][0]
+    return dp, e.pin, (0 if e.edge == "fall" else 1)
+
+
+def constraint_deck(cell: str, ck: str, check: str, data_edge: str, s_data: float, s_en: float,
+                    offsets: list, load_pf: float) -> str:
+    """One copy per offset (s): `check` setup|hold of the data pin's `data_edge` rise|fall
+    against the enable's closing edge (see the module text). RESULT ok<k> 1/0 per copy."""
+    c = CORNERS[ck]
+    d = Dut(cell)
+    dp, e, on = latch_pins(cell)
+    y = output_pin(cell)
+    v = c.vdd
+    trd, tre = ramp(s_data * 1e-9), ramp(s_en * 1e-9)
+    # setup: a reference copy with the data CONSTRAINT_SPAN (at least) before all others
+    copies = list(offsets) + ([max(CONSTRAINT_SPAN, max(offsets) + 1e-9)] if check == "setup" else [])
+    # enable 50 % (closing): every edge starts at least 0.5 ns after t = 0
+    sign = 1 if check == "setup" else -1
+    tc = 0.5e-9 + max(tre / 2, max(sign * o + trd / 2 for o in copies))
+    tend = tc + T_AFTER
+    old, new = (0, 1) if data_edge == "rise" else (1, 0)
+    von, voff = on * v, (1 - on) * v
+    en = [0, von, tc - tre / 2, von, tc + tre / 2, voff]
+    lines = [header(c, [d], f"{check} of {cell} (extracted): {dp} {data_edge} against {e} closing, "
+                            f"transitions {fmt(s_data)} / {fmt(s_en)} ns, load {fmt(load_pf)} pF"),
+             OPTIONS, f"Vdd vdd 0 {fmt(v)}", f"Ve e 0 {_pwl(en)}"]
+    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran 50p {fmt(tend)}"]
+    n = len(offsets)
+    vh, lets = fmt(v / 2), []
+    for k, off in enumerate(copies):
+        t50 = tc - off if check == "setup" else tc + off
+        dd = [0, old * v, t50 - trd / 2, old * v, t50 + trd / 2, new * v]
+        lines += [f"Vd{k} d{k} 0 {_pwl(dd)}",
+                  d.inst(f"X{k}", **{e: "e", dp: f"d{k}", y: f"y{k}", "VDD": "vdd", "VSS": "0"}),
+                  f"Cl{k} y{k} 0 {fmt(load_pf * 1e-12)}"] + _nonempty(d.nodesets(f"X{k}", v))
+        if check == "setup":
+            # captured (10 ns after the closing edge and at the end) and the data -> output
+            # delay at most SETUP_PUSHOUT x that of the reference copy k = n (data SPAN early)
+            ctl += [f"meas tran a{k} find v(y{k}) at={fmt(tc + T_CHECK)}",
+                    f"meas tran b{k} find v(y{k}) at={fmt(tend - 1e-12)}",
+                    f"meas tran q{k} trig v(d{k}) val={vh} {data_edge}=1 targ v(y{k}) val={vh} "
+                    f"{data_edge}=1"]
+            if k == n:
+                ctl.append(f"echo RESULT qref $&q{k}")
+                continue
+            ok = (f"(a{k} gt {fmt(0.9 * v)}) and (b{k} gt {fmt(0.9 * v)})" if new else
+                  f"(a{k} lt {fmt(0.1 * v)}) and (b{k} lt {fmt(0.1 * v)})")
+            ok += f" and (q{k} le {fmt(SETUP_PUSHOUT)} * q{n})"
+        else:
+            fn = "max" if old == 0 else "min"
+            ctl += [f"meas tran a{k} {fn} v(y{k}) from={fmt(tc - tre / 2)} to={fmt(tend)}"]
+            ok = f"(a{k} lt {fmt(0.1 * v)})" if old == 0 else f"(a{k} gt {fmt(0.9 * v)})"
+        lets += [f"let ok{k} = {ok}", f"echo RESULT ok{k} $&ok{k}"]
+    ctl += lets + [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def constraint_parse(r: dict, n: int) -> list:
+    """[True/False per copy]; a failed measurement counts as a failing copy."""
+    return [r.get(f"ok{k}", math.nan) == 1 for k in range(n)]
+
+
+def _grid(lo: float, hi: float, ends: bool) -> list:
+    """CONSTRAINT_COPIES offsets evenly inside (lo, hi), plus the two ends if `ends`."""
+    n = CONSTRAINT_COPIES + 1
+    inner = [lo + (hi - lo) * k / n for k in range(1, n)]
+    return [lo] + inner + [hi] if ends else inner
+
+
+def constraint_search(cell: str, ck: str, points: list, run, workers=None,
+                      start: dict | None = None) -> dict:
+    """Smallest passing offset for every point (check, data_edge, s_data, s_en, load_pf) by
+    k-section; `run(decks) -> results` runs ngspice decks. A point starts from the bracket
+    `start[point]` (default [-CONSTRAINT_SPAN, +CONSTRAINT_SPAN]); its first run includes the two
+    ends, which must fail (lower) and pass (upper), else the bracket is widened about its middle
+    (x 4, up to +-CONSTRAINT_MAX). Later runs simulate only CONSTRAINT_COPIES offsets inside the
+    bracket: the ends keep the verdicts of the run that set them (a re-run of the same offset in
+    a deck whose times are shifted may differ by noise at the ps level). The bracket becomes the
+    last failing / first passing pair (pessimistic if the pass/fail pattern is not monotone)
+    until it is narrower than CONSTRAINT_RES. Returns point -> seconds (the passing end)."""
+    start = start or {}
+    br = {p: start.get(p, (-CONSTRAINT_SPAN, CONSTRAINT_SPAN)) for p in points}
+    checked = set()
+    while True:
+        todo = [p for p in points if p not in checked or br[p][1] - br[p][0] > CONSTRAINT_RES]
+        if not todo:
+            break
+        decks, offs = {}, {}
+        for i, p in enumerate(todo):
+            offs[p] = _grid(*br[p], p not in checked)
+            decks[f"c{i}"] = constraint_deck(cell, ck, p[0], p[1], p[2], p[3], offs[p], p[4])
+        res = run(decks)
+        for i, p in enumerate(todo):
+            ok = constraint_parse(res[f"c{i}"], len(offs[p]))
+            lo, hi = br[p]
+            if p not in checked:
+                if ok[0] or not ok[-1]:
+                    mid, half = (lo + hi) / 2, (hi - lo) / 2
+                    if half >= CONSTRAINT_MAX:
+                        raise MeasureError(
+                            f"{cell} {ck} {p}: {'passes' if ok[0] else 'fails'} at the bracket end "
+                            f"{offs[p][0 if ok[0] else -1] * 1e9:g} ns (CONSTRAINT_MAX)")
+                    br[p] = (mid - 4 * half, mid + 4 * half)
+                    continue
+                checked.add(p)
+                grid_ = offs[p]
+            else:
+                grid_, ok = [lo] + offs[p] + [hi], [False] + ok + [True]
+            last_fail = max(k for k, x in enumerate(ok) if not x)
+            br[p] = (grid_[last_fail], grid_[last_fail + 1])
+    return {p: br[p][1] for p in points}
+
+
 # ------------------------------------------------------------------------ leakage
+LEAK_T = (5e-9, 10e-9, 0.9e-3, 1e-3)   # latch: close, data to its state, average from .. to
+LEAK_OPTIONS = "option reltol=1e-6 abstol=1e-16 vntol=1e-9"     # control-language form
+LEAK_GUARD = 200e-9      # latch leakage: outputs must be still (< 5 % VDD p-p) over the 2nd half
+
+
 def leak_deck(cell: str, ck: str) -> str:
     """Operating point per input state; P = sum over sources of V * I delivered (supply and
-    input, so gate leakage through the input counts, as in the kit's Liberty)."""
+    input, so gate leakage through the input counts, as in the kit's Liberty). A level
+    shifter's input is at its other domain's supply when high. A latch: leak_deck_latch."""
     from .bench import states
+    if _bench_known(cell) and is_latch(cell):
+        return leak_deck_latch(cell, ck)
     c = CORNERS[ck]
     d = Dut(cell)
     v = c.vdd
-    pins = input_pins(cell) if not d.kit else [p for p in d.signal_pins if p == "A"]
+    if not d.kit or _bench_known(cell):
+        pins = input_pins(cell)
+    else:
+        pins = [p for p in d.signal_pins if p == "A"]
+    vin = in_high(cell, ck) if _bench_known(cell) else v
     lines = [header(c, [d], f"leakage of {cell} per input state"), f"Vdd vdd 0 {fmt(v)}", "Vss vss 0 0"]
     nets = {"VDD": "vdd", "VSS": "vss"}
     for p in d.signal_pins:
@@ -112,10 +403,10 @@ def leak_deck(cell: str, ck: str) -> str:
             nets[p] = f"out_{p.lower()}"          # outputs left open
     lines += [d.inst("Xd", **nets), d.nodesets("Xd", v)]
     ctl = [".control", "set noaskquit", "set num_threads=1"]
-    sts = states(cell) if not d.kit else [{p: k} for p in pins for k in (0, 1)] or [{}]
+    sts = leak_states(cell)
     for k, st in enumerate(sts):
         for p, val in st.items():
-            ctl.append(f"alter V{p.lower()} dc = {fmt(val * v)}")
+            ctl.append(f"alter V{p.lower()} dc = {fmt(val * vin)}")
         ctl += ["op", f"let p{k} = -i(vdd) * {fmt(v)}"
                 + "".join(f" - i(v{p.lower()}) * v(in_{p.lower()})" for p in st),
                 f"let i{k} = -i(vdd)", f"echo RESULT p{k} $&p{k} i{k} $&i{k}"]
@@ -123,21 +414,87 @@ def leak_deck(cell: str, ck: str) -> str:
     return "\n".join(lines + ctl) + "\n"
 
 
+def leak_deck_latch(cell: str, ck: str) -> str:
+    """Latch leakage per state (bench.full_states: transparent states, and each closed state
+    with either held value): one copy per state with its own supply and input sources, in one
+    transient. A holding copy starts transparent with the data at the value to hold, closes at
+    LEAK_T[0] (100 ps edge), its data goes to the state's value at LEAK_T[1]; every copy's
+    currents are averaged over LEAK_T[2]..LEAK_T[3] = 0.9..1 ms, with tight tolerances (abstol
+    1e-16 A) so pA currents are resolved. The floating nodes of a closed latch settle by leakage
+    over hundreds of µs (sg13g2_dlhq_1: a 50 ns average read twice the settled value); 1 ms and
+    10 ms gave the same five digits at every corner. The output level is checked in every state;
+    a short run first stops the deck if an output still moves after LEAK_GUARD."""
+    c = CORNERS[ck]
+    d = Dut(cell)
+    v = c.vdd
+    dp, e, on = latch_pins(cell)
+    y = output_pin(cell)
+    tc, td, ta, tb = LEAK_T
+    te = 100e-12
+    lines = [header(c, [d], f"leakage of {cell} per state (latch: transient, settled)"),
+             "Vss vss 0 0"]
+    # first a short run: an output still moving after the edges (a broken latch may oscillate,
+    # which would take hours over 1 ms) stops the deck with RESULT unstable 1
+    sts = leak_states(cell)
+    ctl = [".control", "set noaskquit", "set num_threads=1", "option reltol=1e-4 trtol=1",
+           f"tran 1n {fmt(LEAK_GUARD)}"]
+    ctl += [f"meas tran pp{k} pp v(y{k}) from={fmt(LEAK_GUARD / 2)} to={fmt(LEAK_GUARD)}"
+            for k in range(len(sts))]
+    ctl += ["let unstable = " + " or ".join(f"(pp{k} gt {fmt(0.05 * v)})" for k in range(len(sts))),
+            "if unstable", "echo RESULT unstable 1", "else", LEAK_OPTIONS, f"tran 1u {fmt(tb)}"]
+    for k, st in enumerate(sts):
+        held = y in st
+        q = st[y] if held else None
+        ev = [0, on * v, tc, on * v, tc + te, st[e] * v] if held else [0, st[e] * v]
+        dv = [0, q * v, td, q * v, td + te, st[dp] * v] if held else [0, st[dp] * v]
+        lines += [f"Vdd{k} vdd{k} 0 {fmt(v)}", f"Ve{k} e{k} 0 {_pwl(ev)}", f"Vd{k} d{k} 0 {_pwl(dv)}",
+                  d.inst(f"X{k}", **{e: f"e{k}", dp: f"d{k}", y: f"y{k}", "VDD": f"vdd{k}",
+                                     "VSS": "vss"})] + _nonempty(d.nodesets(f"X{k}", v))
+        ctl += [f"meas tran idd{k} avg i(vdd{k}) from={fmt(ta)} to={fmt(tb)}",
+                f"meas tran ie{k} avg i(ve{k}) from={fmt(ta)} to={fmt(tb)}",
+                f"meas tran id{k} avg i(vd{k}) from={fmt(ta)} to={fmt(tb)}",
+                f"meas tran y{k} find v(y{k}) at={fmt(tb)}",
+                f"let p{k} = -idd{k} * {fmt(v)} - ie{k} * {fmt(st[e] * v)} - id{k} * {fmt(st[dp] * v)}",
+                f"let i{k} = -idd{k}", f"echo RESULT p{k} $&p{k} i{k} $&i{k} y{k} $&y{k}"]
+    ctl += ["end", ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def _bench_known(cell: str) -> bool:
+    try:
+        cdef(cell)
+        return True
+    except KeyError:
+        return False
+
+
 def leak_states(cell: str) -> list:
-    from .bench import states
-    if cell.startswith("sg13g2_"):
-        d = Dut(cell)
-        return [{"A": 0}, {"A": 1}] if "A" in d.signal_pins else [{}]
-    return states(cell)
+    """The leakage states of a cell (bench.full_states); an unknown kit cell: A = 0 / 1."""
+    if _bench_known(cell):
+        return full_states(cell) if input_pins(cell) else [{}]
+    d = Dut(cell)
+    return [{"A": 0}, {"A": 1}] if "A" in d.signal_pins else [{}]
 
 
-def leak_parse(cell: str, r: dict) -> list:
-    """[(state, power W, I_VDD A)]"""
+def leak_parse(cell: str, r: dict, ck: str | None = None) -> list:
+    """[(state, power W, I_VDD A)]; a latch's output level in each state is checked against
+    the state (at the corner `ck`, or 0.5 VDD of typ when not given)."""
     out = []
+    o = output_pin(cell) if _bench_known(cell) else ""
+    v = CORNERS[ck or "typ"].vdd
+    if r.get("unstable") == 1:
+        raise MeasureError(f"{cell}: an output is not still {LEAK_GUARD * 1e9:g} ns after the "
+                           "edges of the latch leakage bench (oscillating or not settling)")
     for k, st in enumerate(leak_states(cell)):
         p, i = r.get(f"p{k}", math.nan), r.get(f"i{k}", math.nan)
         if not (p == p):
             raise MeasureError(f"{cell}: leakage state {st} failed")
+        if f"y{k}" in r:
+            from .bench import evaluate
+            want = evaluate(cell, st)
+            yv = r[f"y{k}"]
+            if not (yv == yv and ((yv > 0.9 * v) if want else (yv < 0.1 * v))):
+                raise MeasureError(f"{cell}: leakage state {st}: {o} = {yv:.3g} V, not {want}")
         out.append((st, p, i))
     return out
 
@@ -145,31 +502,69 @@ def leak_parse(cell: str, r: dict) -> list:
 # ------------------------------------------------------------------------ FO4
 def fo4_deck(cell: str, ck: str) -> str:
     """A driver copy of the cell (ideal 20 ps input ramps) drives the cell under test, which
-    drives four copies of itself; delay from the DUT input to its output, 50 % -> 50 %."""
+    drives four copies of itself; delay from the DUT input to its output, 50 % -> 50 %. One
+    such chain per combinational arc (a latch: its data arc, transparent), the other inputs of
+    every copy at the arc's non-controlling values. A level shifter: the ideal ramps (0 -> its
+    other domain's supply) drive the DUT directly and it drives four kit sg13g2_inv_1."""
     c = CORNERS[ck]
     d = Dut(cell)
     v = c.vdd
-    outp = [p for p in d.signal_pins if p != "A"][0]
+    outp = output_pin(cell) if _bench_known(cell) else [p for p in d.signal_pins if p != "A"][0]
     te, t1, t2, tend = 20e-12, 1e-9, 6e-9, 11e-9
-    lines = [header(c, [d], f"FO4 delay of {cell}"), f"Vdd vdd 0 {fmt(v)}", "Vss vss 0 0",
-             f"Vin in 0 PWL(0 0 {fmt(t1)} 0 {fmt(t1 + te)} {fmt(v)} {fmt(t2)} {fmt(v)} "
-             f"{fmt(t2 + te)} 0)",
-             d.inst("Xdrv", A="in", **{outp: "a"}, VDD="vdd", VSS="vss"),
-             d.inst("Xdut", A="a", **{outp: "y"}, VDD="vdd", VSS="vss")]
-    for i in range(4):
-        lines.append(d.inst(f"Xl{i}", A="y", **{outp: f"n{i}"}, VDD="vdd", VSS="vss"))
-    for i in ("drv", "dut", "l0", "l1", "l2", "l3"):
-        ns = d.nodesets(f"X{i}", v)
-        if ns:
-            lines.append(ns)
+    shift = _bench_known(cell) and getattr(cdef(cell), "shift", None) is not None
+    chain = [a for a in arcs(cell) if not a.edge] if _bench_known(cell) else None
+    chain = chain or [None]
+    duts = [d] + ([Dut("sg13g2_inv_1")] if shift else [])
+    lines = [header(c, duts, f"FO4 delay of {cell}"), f"Vdd vdd 0 {fmt(v)}", "Vss vss 0 0"]
+    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran 10p {fmt(tend)}"]
     vh = fmt(v / 2)
-    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran 10p {fmt(tend)}",
-           f"meas tran d1 trig v(a) val={vh} cross=1 targ v(y) val={vh} cross=1",
-           f"meas tran d2 trig v(a) val={vh} cross=2 targ v(y) val={vh} cross=2",
-           "echo RESULT d1 $&d1 d2 $&d2", ".endc", ".end"]
+    for n, ar in enumerate(chain):
+        pin = ar.pin if ar else "A"
+        sx = "" if n == 0 else f"_{pin.lower()}"
+        side = {p: ("vdd" if val else "vss") for p, val in (ar.side if ar else ())}
+        vin = in_high(cell, ck, pin) if shift else v
+        lines.append(f"Vin{sx} in{sx} 0 PWL(0 0 {fmt(t1)} 0 {fmt(t1 + te)} {fmt(vin)} {fmt(t2)} "
+                     f"{fmt(vin)} {fmt(t2 + te)} 0)")
+        if shift:
+            lines += [d.inst(f"Xdut{sx}", **{pin: f"in{sx}", outp: f"y{sx}"}, VDD="vdd", VSS="vss")]
+            lines += [duts[1].inst(f"Xl{i}{sx}", A=f"y{sx}", Y=f"n{i}{sx}", VDD="vdd", VSS="vss")
+                      for i in range(4)]
+            trig = f"in{sx}"
+            vtrig = fmt(vin / 2)
+        else:
+            lines += [d.inst(f"Xdrv{sx}", **{pin: f"in{sx}", outp: f"a{sx}"}, **side, VDD="vdd", VSS="vss"),
+                      d.inst(f"Xdut{sx}", **{pin: f"a{sx}", outp: f"y{sx}"}, **side, VDD="vdd", VSS="vss")]
+            for i in range(4):
+                lines.append(d.inst(f"Xl{i}{sx}", **{pin: f"y{sx}", outp: f"n{i}{sx}"}, **side,
+                                    VDD="vdd", VSS="vss"))
+            for i in ("drv", "dut", "l0", "l1", "l2", "l3"):
+                ns = d.nodesets(f"X{i}{sx}", v)
+                if ns:
+                    lines.append(ns)
+            trig, vtrig = f"a{sx}", vh
+        ctl += [f"meas tran d1{sx} trig v({trig}) val={vtrig} cross=1 targ v(y{sx}) val={vh} cross=1",
+                f"meas tran d2{sx} trig v({trig}) val={vtrig} cross=2 targ v(y{sx}) val={vh} cross=2",
+                f"echo RESULT d1{sx} $&d1{sx} d2{sx} $&d2{sx}"]
+    ctl += [".endc", ".end"]
     return "\n".join(lines + [OPTIONS] + ctl) + "\n"
 
 
+def fo4_delays(r: dict) -> dict:
+    """{arc suffix: (d1, d2) in s} of a FO4 run ('' is the first arc)."""
+    out = {}
+    for k in r:
+        if k.startswith("d1"):
+            sx = k[2:]
+            out[sx] = (r[k], r.get("d2" + sx, math.nan))
+    return out
+
+
 def fo4_parse(r: dict) -> float:
-    """Mean of the two edges' delays, ns."""
-    return (r["d1"] + r["d2"]) / 2 * 1e9
+    """Mean of the two edges' delays, ns, of the slowest arc (the only one of a 1-input cell)."""
+    return max((a + b) / 2 for a, b in fo4_delays(r).values()) * 1e9
+
+
+def fo4_worst(r: dict) -> float:
+    """The slowest single edge over every arc, s (NaN if any failed)."""
+    vals = [x for ab in fo4_delays(r).values() for x in ab]
+    return max(vals) if all(x == x for x in vals) else math.nan

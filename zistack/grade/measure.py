@@ -48,25 +48,31 @@ def submission_netlist(ctx):
 
 # ------------------------------------------------------------------ figures of one netlist
 def figures(cell: str, netlist, run_dir) -> dict:
-    """logic verdicts (typ, slow), worst FO4 edge (typ, ns) and leakage per state (W)."""
+    """logic verdicts (typ, slow), worst FO4 edge over every arc (typ, ns) and leakage per
+    state (W). The logic decks compare the whole truth table (every input state; a latch also
+    its transparent/hold sequence), so a cell with two inputs swapped fails unless its function
+    is symmetric in them."""
     kind = L.kind(cell)
     with extracted_as(cell, netlist):
         # decks are built inside the block, so they read the submission's netlist
         decks = {f"logic_{k}": L.DECK[kind](cell, k) for k in ("typ", "slow")}
-        if kind == "inv":
+        if kind in ("comb", "latch"):
             decks["fo4"] = M.fo4_deck(cell, "typ")
         if kind != "rail":
             for k in LEAK_CORNERS:
                 decks[f"leak_{k}"] = M.leak_deck(cell, k)
     res = spice.run_many(decks, run_dir, workers=2, quiet=True)
     out = {"logic": {k: L.CHECK[kind](cell, k, res[f"logic_{k}"]) for k in ("typ", "slow")}}
-    if kind == "inv":
-        r = res["fo4"]
-        out["delay_ns"] = max(r.get("d1", math.nan), r.get("d2", math.nan)) * 1e9
+    if kind in ("comb", "latch"):
+        out["delay_ns"] = M.fo4_worst(res["fo4"]) * 1e9
     if kind != "rail":
-        out["leak_W"] = {k: [p for _, p, _ in M.leak_parse(cell, res[f"leak_{k}"])]
-                         for k in LEAK_CORNERS}
-        out["states"] = [st for st, _, _ in M.leak_parse(cell, res[f"leak_{LEAK_CORNERS[0]}"])]
+        try:
+            out["leak_W"] = {k: [p for _, p, _ in M.leak_parse(cell, res[f"leak_{k}"], k)]
+                             for k in LEAK_CORNERS}
+            out["states"] = [st for st, _, _ in M.leak_parse(cell, res[f"leak_{LEAK_CORNERS[0]}"],
+                                                             LEAK_CORNERS[0])]
+        except M.MeasureError as e:      # a latch that does not hold its states
+            out["leak_error"] = str(e)
     return out
 
 
@@ -111,7 +117,13 @@ def logic(ctx) -> Result:
                     f"(want {c.get('limit', '')})" for c in v["checks"] if not c["pass"]]
     if bad:
         return Result(False, "; ".join(bad), 0.0)
-    return Result(True, f"{ctx.sub.ref.function or 'DC test'} holds at tt 1.20 V 25 °C and ss 1.08 V 125 °C")
+    ref = ctx.sub.ref
+    what = ref.function or "DC test"
+    if ref.function and getattr(ref, "latch", ""):
+        what += f" while {ref.latch}, held otherwise,"
+    elif ref.function and sum(1 for p in ref.pins if p not in ("VDD", "VSS")) > 2:
+        what += " (whole truth table)"
+    return Result(True, f"{what} holds at tt 1.20 V 25 °C and ss 1.08 V 125 °C")
 
 
 def delay(ctx) -> Result:
@@ -127,6 +139,8 @@ def delay(ctx) -> Result:
 
 def leakage(ctx) -> Result:
     s, r = submission(ctx), reference(ctx.sub.cell)
+    if s.get("leak_error"):
+        return Result(False, f"the leakage bench could not set every state: {s['leak_error']}", 0.0)
     lim = ctx.limits.leakage_ratio
     worst, where = 0.0, ""
     for k in LEAK_CORNERS:

@@ -40,13 +40,14 @@ def function_parts(cd: CellDef):
 
 def direction(cd: CellDef, pin: str) -> str:
     """LEF/Verilog direction of a pin, from the catalogue: the function's left side is the
-    output, names on its right side are inputs, VDD/VSS are INOUT."""
+    output, names on its right side (and in a latch's enable condition) are inputs, VDD/VSS
+    are INOUT."""
     if pin in POWER:
         return "INOUT"
     fp = function_parts(cd)
     if fp and pin == fp[0]:
         return "OUTPUT"
-    if fp and pin in _IDENT.findall(fp[1]):
+    if fp and pin in _IDENT.findall(fp[1] + " " + cd.latch):
         return "INPUT"
     raise ValueError(f"{cd.name}: pin {pin} is neither the output nor an input of {cd.function!r}")
 

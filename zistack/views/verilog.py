@@ -7,11 +7,16 @@ outputs then inputs in the port list, the function from CellDef.function ("Y = !
 `not (Y, A);`, "L_HI = 1" -> `assign L_HI = 1'b1;`, any other expression -> `assign`), a specify
 block with (posedge/negedge IN => (OUT : IN)) = (0.0,0.0) for every input-output arc, and
 VDD/VSS as inout ports under `ifdef USE_POWER_PINS.  Cells without a function (tap, fill) are
-empty modules.
+empty modules.  A latch (CellDef.latch, e.g. zs_isolatch_1: "Y = A" while "!ISO") is a
+behavioural level-sensitive latch (`always @(...) if (enable) IQ = data;`, Y = enable ? data : IQ) whose specify
+block holds the data arcs, the arc from the enable's opening edge (as the kit's dlhq_1:
+(negedge ISO => (Y : A)) for an active-low enable) and $setuphold of the data against the
+enable's closing edge.
 """
 import re
 import sys
 
+from ..char.bench import arcs
 from . import LIB, catalogue, cli, description, function_parts, inputs, outputs
 
 HEADER = """\
@@ -34,6 +39,15 @@ def function_lines(cd):
     if fp is None:
         return []
     out, expr = fp
+    if cd.latch:
+        ins = inputs(cd)
+        # the output follows the data while transparent straight from the inputs, so a
+        # time-0 race of the always block (IQ still x while the latch is open) never shows
+        en, d = expression(cd.latch), expression(expr)
+        return ["\treg IQ;", "",
+                f"\talways @({' or '.join(ins)})",
+                f"\t\tif ({en}) IQ = {d};",
+                f"\tassign {out} = ({en}) ? {d} : IQ;"]
     m = _NOT.match(expr)
     if m:
         return [f"\tnot ({out}, {m.group(1)});"]
@@ -65,12 +79,38 @@ def module(cd) -> str:
     L += ["`ifdef USE_POWER_PINS", "\tinout VDD, VSS;", "`endif", "", "\t// Function", ""]
     L += function_lines(cd)
     L += ["", "\t// Timing", "", "\tspecify"]
-    for o in outs:
-        for i in ins:
-            L.append(f"\t\t(posedge {i} => ({o} : {i})) = (0.0,0.0);")
-            L.append(f"\t\t(negedge {i} => ({o} : {i})) = (0.0,0.0);")
+    L += specify_lines(cd, outs, ins)
     L += ["\tendspecify", "", "endmodule", "`endcelldefine", "", ""]
     return "\n".join(L)
+
+
+def specify_lines(cd, outs, ins) -> list:
+    """Both edges of every input to every output; a latch: its data arcs, the enable's
+    opening edge to the output (the data's value), and the data's setup/hold against the
+    enable's closing edge."""
+    L = []
+    if not cd.latch:
+        for o in outs:
+            for i in ins:
+                L.append(f"\t\t(posedge {i} => ({o} : {i})) = (0.0,0.0);")
+                L.append(f"\t\t(negedge {i} => ({o} : {i})) = (0.0,0.0);")
+        return L
+    edge = {"rise": "posedge", "fall": "negedge"}
+    en = [a for a in arcs(cd.name) if a.edge]
+    data = [i for i in ins if i not in {a.pin for a in en}]
+    for o in outs:
+        for i in data:
+            L.append(f"\t\t(posedge {i} => ({o} : {i})) = (0.0,0.0);")
+            L.append(f"\t\t(negedge {i} => ({o} : {i})) = (0.0,0.0);")
+        for a in en:
+            for i in data:
+                L.append(f"\t\t({edge[a.edge]} {a.pin} => ({o} : {i})) = (0.0,0.0);")
+    for a in en:
+        closing = "negedge" if a.edge == "rise" else "posedge"
+        for i in data:
+            L.append(f"\t\t$setuphold ({closing} {a.pin}, posedge {i}, 0.0, 0.0);")
+            L.append(f"\t\t$setuphold ({closing} {a.pin}, negedge {i}, 0.0, 0.0);")
+    return L
 
 
 def generate() -> str:

@@ -24,6 +24,8 @@ products go to `build/` (git-ignored). CI (`.ci/run`) runs `make test`.
 | `make grade` | the grader on every reference cell, with the per-lab score table |
 | `make grade-cases` | the grader on every submission in `tests/cases/` |
 | `make sizing`, `make area`, `make benches`, `make block` | `reports/sizing.md`, `area.md`, `powerup.md` + `cdm.md`, `block.md` |
+| `make shifter` | `zs_lsdn_1` delay, leakage per state, input thresholds at typ and slow: `reports/levelshift.md` |
+| `make mc` | Monte Carlo of standby leakage (the kit's statistical and mismatch sections): `reports/mc.md`; exits 1 when a state misses its stated target |
 
 ### Grading a submission
 
@@ -33,7 +35,7 @@ bin/zistack grade my_cell.gds [--cell NAME] [--json OUT.json]     # or: .venv/bi
 It finds the lab from the top cell's name, runs the lab's checks in order (DRC alone and
 abutted, LVS, ERC, logic after extraction at tt and ss, delay, area, leakage, latch preset),
 prints each with its reason and the score, and exits 0 (all pass), 1 (a check failed) or 2
-(bad input). Handouts and limits: `labs/lab1` … `labs/lab5`.
+(bad input). Handouts and limits: `labs/lab1` … `labs/lab7`.
 
 ## Layout of the repository
 
@@ -56,7 +58,7 @@ prints each with its reason and the score, and exits 0 (all pass), 1 (a check fa
 ## Cells
 
 All on the kit's 3.78 µm row and 0.48 µm site, Metal1 rails and pins, sg13_lv_* devices at
-L = 0.13 µm. Sizes and their reasons: `reports/sizing.md`; areas: `reports/area.md`.
+L = 0.13 µm (the level shifter's input stage: sg13_hv_* under ThickGateOx). Sizes and their reasons: `reports/sizing.md`; areas: `reports/area.md`.
 
 | lab | cells | what (thesis figure) |
 |---|---|---|
@@ -65,6 +67,12 @@ L = 0.13 µm. Sizes and their reasons: `reports/sizing.md`; areas: `reports/area
 | 3 | `zs_rxstc_1/2`, `zs_txstc_2/4` | header PMOS / footer NMOS stack gated by in-cell tie circuits (Figs. 2.6, 2.10) |
 | 4 | `zs_rxlatch_1/2`, `zs_txlatch_2/4` | stack gated by Vn (header) and Vp (footer), the symmetrical latch (Figs. 2.7, 2.11) |
 | 5 | `zs_tap`, `zs_fill_1` | well/substrate tap (CORE WELLTAP) and a tapless one-site filler |
+| 6 | `zs_isolo_1`, `zs_isohi_1`, `zs_isolatch_1` | isolation cells (enable ISO, active high): clamp-low AND, clamp-high OR, latch that holds |
+| 7 | `zs_lsdn_1` | 3.3 V → 1.2 V level shifter: HV Rx-STC input stage (thesis Fig. 2.6) + LV inverter |
+
+The 1.2 V → 3.3 V level shifter is not in the library: its 3.3 V NWell cannot keep NW.b1
+(1.8 µm) from the VDD NWell of the rows above and below inside one 3.78 µm row;
+`reports/levelshift.md` has the rule arithmetic and the kit DRC runs that show it.
 
 In the stacked cells the header and footer gates sit in different columns and the gap between
 the rows holds two Metal1 tracks, so the cross-connections (Vn to the header gate and Vp to the

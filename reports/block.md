@@ -7,7 +7,7 @@ Views from `lib`; 8 cores. Overall: **PASS**.
 
 | check | verdict | detail |
 |---|---|---|
-| every zistack cell placed | PASS | all 17 |
+| every zistack cell placed | PASS | all 21 |
 | kit DRC (run_drc.py, full + extra rules, --no_density) on 6_final.gds | PASS | 0 violations   |
 | kit LVS (run_lvs.py --run_mode=deep) vs write_cdl + kit + zistack CDL | PASS | run log PASS, deck log PASS  |
 | Icarus gate-level, 6_final.v + kit + lib/zistack.v | PASS | PASS zs_block gate-level: 302 checks, 300 cycles, 150 ones in, 0 mismatches |
@@ -17,28 +17,22 @@ Views from `lib`; 8 cores. Overall: **PASS**.
 
 | stage | wall s |
 |---|---|
-| synth | 4.1 |
-| floorplan | 6.8 |
-| place | 8.3 |
-| cts | 4.7 |
-| route | 16.6 |
-| finish | 10.5 |
-| drc | 74.0 |
-| lvs | 11.3 |
+| drc | 56.8 |
+| lvs | 8.5 |
 | sim | 0.0 |
-| sta | 0.2 |
-| total | 136.8 |
+| sta | 0.1 |
+| total | 65.7 |
 
 ## Area
 
-- die 137.50 x 137.50 um, core 101.76 x 98.28 um (10001 um²)
-- cell area without fillers (logic, ties, taps): 1282.8 um², utilisation 12.8 % of the core (kept low on purpose: the IHP power ring wants a core of about 100 um)
+- die 140.29 x 140.29 um, core 104.64 x 102.06 um (10680 um²)
+- cell area without fillers (logic, ties, taps): 1337.2 um², utilisation 12.5 % of the core (kept low on purpose: the IHP power ring wants a core of about 100 um)
 
 ## zistack cells
 
 | cell | instances | area um² each |
 |---|---|---|
-| `zs_tap` | 42 | 3.6288 |
+| `zs_tap` | 43 | 3.6288 |
 | `zs_fill_1` | 25 | 1.8144 |
 | `zs_tiehi` | 1 | 5.4432 |
 | `zs_tielo` | 1 | 5.4432 |
@@ -55,41 +49,49 @@ Views from `lib`; 8 cores. Overall: **PASS**.
 | `zs_rxlatch_2` | 1 | 9.072 |
 | `zs_txlatch_2` | 1 | 9.072 |
 | `zs_txlatch_4` | 1 | 14.5152 |
+| `zs_isolo_1` | 1 | 9.072 |
+| `zs_isohi_1` | 1 | 9.072 |
+| `zs_isolatch_1` | 1 | 16.3296 |
+| `zs_lsdn_1` | 1 | 23.5872 |
 
 ## Kit cells
 
 | cell | instances |
 |---|---|
-| `sg13g2_buf_1` | 5 |
+| `sg13g2_buf_1` | 4 |
 | `sg13g2_buf_4` | 3 |
 | `sg13g2_dfrbpq_1` | 14 |
-| `sg13g2_fill_2` | 2390 |
+| `sg13g2_fill_2` | 2562 |
 | `sg13g2_xnor2_1` | 12 |
 | `sg13g2_xor2_1` | 1 |
 
 ## Timing (typ 1.20 V 25 °C, 5 ns clock, routed parasitics)
 
-- setup WNS 3.062 ns, TNS 0.000 ns; hold worst slack 0.258 ns; met
+- setup WNS 2.900 ns, TNS 0.000 ns; hold worst slack 0.260 ns; met
 - slew / capacitance / fanout violators: 0
 - full report: `build/block/sta/sta.log`
 
 | instance | cell | worst setup slack through A (ns) |
 |---|---|---|
-| `u_zs_rxinv_1` | `zs_rxinv_1` | 4.648 |
-| `u_zs_rxinv_2` | `zs_rxinv_2` | 4.659 |
-| `u_zs_rxlatch_1` | `zs_rxlatch_1` | 4.617 |
+| `u_zs_isohi_1` | `zs_isohi_1` | 3.498 |
+| `u_zs_isolatch_1` | `zs_isolatch_1` | none (constant input) |
+| `u_zs_isolo_1` | `zs_isolo_1` | 3.474 |
+| `u_zs_lsdn_1` | `zs_lsdn_1` | 3.259 |
+| `u_zs_rxinv_1` | `zs_rxinv_1` | 4.650 |
+| `u_zs_rxinv_2` | `zs_rxinv_2` | 4.656 |
+| `u_zs_rxlatch_1` | `zs_rxlatch_1` | 4.616 |
 | `u_zs_rxlatch_1_lo` | `zs_rxlatch_1` | none (constant input) |
-| `u_zs_rxlatch_2` | `zs_rxlatch_2` | 4.649 |
-| `u_zs_rxstc_1` | `zs_rxstc_1` | 4.639 |
+| `u_zs_rxlatch_2` | `zs_rxlatch_2` | 4.630 |
+| `u_zs_rxstc_1` | `zs_rxstc_1` | 4.631 |
 | `u_zs_rxstc_1_hi` | `zs_rxstc_1` | none (constant input) |
-| `u_zs_rxstc_2` | `zs_rxstc_2` | 4.656 |
-| `u_zs_txinv_1` | `zs_txinv_1` | 4.643 |
-| `u_zs_txinv_2` | `zs_txinv_2` | 4.664 |
-| `u_zs_txinv_4` | `zs_txinv_4` | 4.648 |
-| `u_zs_txlatch_2` | `zs_txlatch_2` | 4.638 |
-| `u_zs_txlatch_4` | `zs_txlatch_4` | 4.641 |
-| `u_zs_txstc_2` | `zs_txstc_2` | 4.650 |
-| `u_zs_txstc_4` | `zs_txstc_4` | 4.636 |
+| `u_zs_rxstc_2` | `zs_rxstc_2` | 4.620 |
+| `u_zs_txinv_1` | `zs_txinv_1` | 4.649 |
+| `u_zs_txinv_2` | `zs_txinv_2` | 4.663 |
+| `u_zs_txinv_4` | `zs_txinv_4` | 4.643 |
+| `u_zs_txlatch_2` | `zs_txlatch_2` | 4.645 |
+| `u_zs_txlatch_4` | `zs_txlatch_4` | 4.649 |
+| `u_zs_txstc_2` | `zs_txstc_2` | 4.635 |
+| `u_zs_txstc_4` | `zs_txstc_4` | 4.634 |
 
 ## Design
 
@@ -98,11 +100,15 @@ Views from `lib`; 8 cores. Overall: **PASS**.
 data crosses all 13 Rx/Tx cells (baseline, STC and latch, every drive) in turn; stage k+1
 samples the inverse of stage k. `zs_tiehi` drives the input of a second `zs_rxstc_1` and
 `zs_tielo` the input of a second `zs_rxlatch_1`; their outputs are the ports `tie_obs[0]`
-(expected 0) and `tie_obs[1]` (expected 1). `par` is the XOR of all stages (kit logic). Every
+(expected 0) and `tie_obs[1]` (expected 1). `din` enters through the 3.3 V -> 1.2 V level
+shifter `zs_lsdn_1`, and the last stage leaves through the three isolation cells
+`zs_isolo_1`, `zs_isohi_1` and `zs_isolatch_1` (ports `iso_obs[2:0]`, enable `iso_en`).
+`par` is the XOR of all stages (kit logic). Every
 zistack instance is named `u_zs_*`, kept by `set_dont_touch` (`block/dont_touch.tcl`, run as
 POST_SYNTH_TCL) and listed in DONT_USE_CELLS so no tool adds or swaps one. The testbench
 `block/tb_zs_block.v` models the inversions (q[0] <= din, q[k] <= !q[k-1]) and checks `dout`,
-`par` and `tie_obs` after every clock edge and in both resets.
+`par`, `tie_obs` and `iso_obs` (clamped, then held, in two isolation windows) after every clock
+edge and in both resets.
 
 **Taps and fillers.** The ihp-sg13g2 platform inserts no tap cells: every kit cell carries its
 own well and substrate ties, and the platform's TAPCELL_TCL only calls `cut_rows`
@@ -130,6 +136,6 @@ instances when the power grid step connects VDD/VSS, and LVS then fails on float
 ## Command
 
 ```sh
-make block          # = block/run.sh = python -m zistack.block 
+make block          # = block/run.sh = python -m zistack.block --checks-only
 ```
 Outputs in `build/block/` (ORFS work tree, drc/, lvs/, sim/, sta/, results.json).
