@@ -11,11 +11,13 @@ read_sdc  $::env(ZS_RESULTS)/6_final.sdc
 read_spef $::env(ZS_RESULTS)/6_final.spef
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -fields {slew cap input_pins} -digits 3
-# a path through every zistack instance: from its input pin
+# a path through every zistack instance with an input: through its output Y (a latch ends the
+# paths into its data pin A, and its enable ISO is no clock, so only the paths it launches
+# through Y are timed)
 foreach c [get_cells u_zs_*] {
     set inst [get_full_name $c]
-    set p [get_pins -quiet $inst/A]
-    if {[llength $p]} {
+    set p [get_pins -quiet $inst/Y]
+    if {[llength [get_pins -quiet $inst/A]] && [llength $p]} {
         set pe [lindex [find_timing_paths -through $p -path_delay max] 0]
         set slack [expr {$pe eq "" ? "none (constant input)" : [get_property $pe slack]}]
         puts [format "ZS-THROUGH %-20s %-14s setup_slack %s" $inst [get_property $c ref_name] $slack]

@@ -17,11 +17,11 @@ Views from `lib`; 8 cores. Overall: **PASS**.
 
 | stage | wall s |
 |---|---|
-| drc | 56.8 |
-| lvs | 8.5 |
-| sim | 0.0 |
-| sta | 0.1 |
-| total | 65.7 |
+| drc | 79.3 |
+| lvs | 13.6 |
+| sim | 0.1 |
+| sta | 0.2 |
+| total | 93.4 |
 
 ## Area
 
@@ -73,9 +73,9 @@ Views from `lib`; 8 cores. Overall: **PASS**.
 
 | instance | cell | worst setup slack through A (ns) |
 |---|---|---|
-| `u_zs_isohi_1` | `zs_isohi_1` | 3.498 |
+| `u_zs_isohi_1` | `zs_isohi_1` | 2.900 |
 | `u_zs_isolatch_1` | `zs_isolatch_1` | none (constant input) |
-| `u_zs_isolo_1` | `zs_isolo_1` | 3.474 |
+| `u_zs_isolo_1` | `zs_isolo_1` | 2.943 |
 | `u_zs_lsdn_1` | `zs_lsdn_1` | 3.259 |
 | `u_zs_rxinv_1` | `zs_rxinv_1` | 4.650 |
 | `u_zs_rxinv_2` | `zs_rxinv_2` | 4.656 |
