@@ -103,8 +103,10 @@ or tie circuits.
 
 ## Time
 
-Measured from a fresh clone on this machine restricted to 2 cores (`taskset -c 0,1 make test`,
-2026-12-16): 16 min 49 s in all — `make` 10.5 min (venvs 1 min, layout 3 s, DRC 38 s, LVS 40 s,
-ERC 4 s, XOR 4 s, views 2 s, extraction 61 s, logic 18 s, grading the 17 references 276 s),
-the 8 other graded cases 110 s, pytest 400 s (311 tests, including the block flow, Liberty
-regeneration and the benches' quick runs). On 8 cores: 11 min. Every stage prints its time.
+Measured from a fresh clone on this machine restricted to 2 cores (`taskset -c 6,7 make test`,
+2026-12-16, 21 cells): 37 min 29 s in all — `make` about 12 min (DRC 45 s, LVS 45 s,
+extraction 65 s, logic 121 s, grading the 21 references 411 s), the 11 other graded cases
+143 s, pytest 24 min (409 tests; the Liberty regeneration with the latch's setup/hold search
+is the longest). That run had one failure (the block STA count, fixed in the next commit and
+rerun on a clean clone with 8 cores). On 8 cores: about 25 min. Every stage prints its time.
+`make mc` (not part of `make test`; 200 samples x 19 cells) takes about 4.5 min on 2 workers.
