@@ -2,6 +2,8 @@
 labels swapped LVS fails; they abut themselves, each other and the kit's cells DRC clean;
 every signal pin has a Metal1 pin pad on the routing grid."""
 import math
+import shutil
+import sys
 
 import klayout.db as db
 import pytest
@@ -41,19 +43,13 @@ def test_drc_and_lvs_pass(gds, cell, tmp_path):
 
 
 def _swap(src, dst, a="A", b="ISO"):
-    ly = db.Layout()
-    ly.read(str(src))
-    top = ly.top_cell()
-    n = 0
-    for li in ly.layer_indexes():
-        for s in top.shapes(li).each():
-            if s.is_text() and s.text.string in (a, b):
-                t = s.text.dup()
-                t.string = b if t.string == a else a
-                s.text = t
-                n += 1
+    from zistack.grade.cases import CASE_DIR
+    if str(CASE_DIR) not in sys.path:
+        sys.path.insert(0, str(CASE_DIR))
+    from _edit import swap_labels
+    shutil.copy(src, dst)
+    n = swap_labels(dst, a, b)
     assert n == 2, f"{n} A/ISO labels"
-    ly.write(str(dst))
     return dst
 
 

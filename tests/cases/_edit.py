@@ -44,3 +44,19 @@ def cut(ly, top, layer_name, box: db.DBox):
 
 def add(ly, top, layer_name, box: db.DBox):
     top.shapes(layer(ly, layer_name)).insert(box)
+
+
+def swap_labels(path, a: str, b: str) -> int:
+    """Trade the text labels `a` and `b` (every layer) in the GDS at path, in place; returns
+    how many labels were changed."""
+    ly, top = open_gds(path)
+    n = 0
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_text() and s.text.string in (a, b):
+                t = s.text.dup()
+                t.string = b if t.string == a else a
+                s.text = t
+                n += 1
+    ly.write(str(path))
+    return n

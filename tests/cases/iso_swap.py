@@ -3,23 +3,14 @@ data pin drives the enable's gates and the other way round. The drawing is other
 reference, DRC clean; the grader must fail it (issue 8)."""
 from zistack.grade.cases import Case
 
-from _edit import open_gds, reference
+from _edit import reference, swap_labels
 
 
 def _swap_labels(cell, a="A", b="ISO"):
     def make(out):
         reference(cell, out)
-        ly, top = open_gds(out)
-        swapped = 0
-        for li in ly.layer_indexes():
-            for s in top.shapes(li).each():
-                if s.is_text() and s.text.string in (a, b):
-                    t = s.text.dup()
-                    t.string = b if t.string == a else a
-                    s.text = t
-                    swapped += 1
+        swapped = swap_labels(out, a, b)
         assert swapped >= 2, f"{cell}: found {swapped} {a}/{b} labels to swap"
-        ly.write(str(out))
     make.__doc__ = f"{cell} with its {a} and {b} labels swapped"
     return make
 
