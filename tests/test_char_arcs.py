@@ -11,7 +11,9 @@ from zistack.cells import CELLS
 from zistack.char import liberty, spice
 from zistack.char import measure as M
 from zistack.char.bench import (CORNERS, Dut, arcs, full_states, header, in_high, states, when)
+from zistack.char.constraint import constraint_search
 from zistack.char.logic import latch_sequence
+from zistack.char.twins import constraint_grid
 from zistack.views import liberty as libreader
 from zistack import BUILD
 
@@ -108,10 +110,10 @@ def test_kit_arcs_match_the_kit_liberty(kit_lib):
 def test_kit_latch_setup_hold_match_the_kit_liberty(kit_lib):
     """dlhq_1 (GATE active high, closes on its falling edge) at the 2nd/2nd constraint index:
     our bisection lands within 25 ps of the kit's setup_falling / hold_falling."""
-    ci, ri = liberty.constraint_grid("typ")
+    ci, ri = constraint_grid("typ")
     pts = [(chk, e, ci[1], ri[1], 0.0012) for chk in ("setup", "hold") for e in ("rise", "fall")]
-    found = M.constraint_search("sg13g2_dlhq_1", "typ", pts,
-                                lambda d: spice.run_many(d, RUN / "cons", workers=4, quiet=True))
+    found = constraint_search("sg13g2_dlhq_1", "typ", pts,
+                              lambda d: spice.run_many(d, RUN / "cons", workers=4, quiet=True))
     bad = []
     for chk, e, *_ in pts:
         want = _kit_value(kit_lib, "sg13g2_dlhq_1", "D", f"{e}_constraint", rel="GATE",

@@ -201,20 +201,21 @@ def test_drive_like_inv_1(extracted, tmp_path_factory):
 
 
 def test_latch_setup_does_not_follow_the_load(extracted, tmp_path_factory):
-    """The setup time of zs_isolatch_1 (zistack.char.measure.constraint_search, the Liberty's
+    """The setup time of zs_isolatch_1 (zistack.char.constraint.constraint_search, the Liberty's
     method) at the smallest (1 fF) and the largest (0.3 pF) load of the delay grid, data
     rising and falling, fastest transitions, typical corner: within 10 % of each other, plus
     one search step (each value is the passing end of a CONSTRAINT_RES bracket). A latch whose
     hold feedback comes from Y gives 0.1 ns against 1.6 ns here."""
-    from zistack.char import liberty, measure, spice
+    from zistack.char import constraint, liberty, spice
+    from zistack.char.twins import constraint_grid
     cell, ck = "zs_isolatch_1", "typ"
-    ci, ri = liberty.constraint_grid(ck)
+    ci, ri = constraint_grid(ck)
     _, li = liberty.grid(ck)
     run_dir = tmp_path_factory.mktemp("setup")
     pts = [("setup", e, ci[0], ri[0], ld) for e in ("rise", "fall") for ld in (li[0], li[-1])]
-    found = measure.constraint_search(cell, ck, pts,
-                                      lambda d: spice.run_many(d, run_dir, WORKERS, quiet=True))
+    found = constraint.constraint_search(cell, ck, pts,
+                                         lambda d: spice.run_many(d, run_dir, WORKERS, quiet=True))
     for e in ("rise", "fall"):
         small, large = (found[("setup", e, ci[0], ri[0], ld)] for ld in (li[0], li[-1]))
-        tol = DRIVE_TOL * max(abs(small), abs(large)) + measure.CONSTRAINT_RES
+        tol = DRIVE_TOL * max(abs(small), abs(large)) + constraint.CONSTRAINT_RES
         assert abs(large - small) <= tol, (e, small, large)

@@ -26,7 +26,7 @@ sg13g2_dlhq_1: `latch ("IQ","IQN") { enable : "!ISO"; data_in : "A"; }`, Y funct
 A -> Y (combinational, positive_unate, measured transparent) and ISO -> Y (timing_type
 falling_edge: ISO falling opens the latch; non_unate), and on pin A setup_rising / hold_rising
 against ISO (rise_constraint / fall_constraint, CONSTRAINT_4x4 of the kit) from the bisection
-of zistack.char.measure (its criteria are written there). Leakage: every transparent state and
+of zistack.char.constraint (its criteria are written there). Leakage: every transparent state and
 each holding state with either stored value (6 states).
 
 Isolation cells (CellDef.iso): `is_isolation_cell : true;` on the cell,
@@ -72,11 +72,11 @@ from pathlib import Path
 from .. import BUILD, ROOT, kit
 from ..cells import CELLS
 from . import extract, spice
-from .bench import (CORNERS, LIB_CORNERS, OTHER_SCALE, Dut, arcs, fmt, input_pins, is_latch,
+from .bench import (CORNERS, LIB_CORNERS, OTHER_SCALE, arcs, fmt, input_pins, is_latch,
                     output_pin, when)
-from .twins import cell_grid, kit_grid
-from .measure import (constraint_search, latch_pins, leak_deck, leak_parse, timing_deck,
-                      timing_parse)
+from .constraint import constraints
+from .twins import cell_grid, constraint_grid, kit_grid
+from .measure import latch_pins, leak_deck, leak_parse, timing_deck, timing_parse
 
 LIB = ROOT / "lib"
 RUN = BUILD / "char" / "liberty"
@@ -123,17 +123,6 @@ def kind(cell: str) -> str:
     if not input_pins(cell):
         return "tie"
     return "latch" if is_latch(cell) else "comb"
-
-
-def constraint_grid(ck: str) -> tuple[list, list]:
-    """index_1 (constrained pin transition) and index_2 (related pin transition), ns, of the
-    kit's CONSTRAINT_4x4 template."""
-    text = kit_lib(ck).read_text()
-    m = re.search(r"lu_table_template \(CONSTRAINT_4x4\) \{.*?index_1 \(\"([^\"]+)\"\);"
-                  r"\s*index_2 \(\"([^\"]+)\"\);", text, re.S)
-    if not m:
-        raise ValueError(f"{kit_lib(ck)} has no CONSTRAINT_4x4 template")
-    return ([float(x) for x in m.group(1).split(",")], [float(x) for x in m.group(2).split(",")])
 
 
 def _tname(c: str, ck: str, pin: str, i) -> str:
@@ -192,71 +181,6 @@ def characterize(corners: list, cells: list | None = None, workers: int | None =
             for (c, ck), f in futs.items():
                 data[ck][c]["constraints"] = f.result()
     return data
-
-
-WARM = 0.25e-9          # half-width of the starting bracket of an inner grid point, s
-
-
-def constraints_key(cell: str, ck: str) -> str:
-    """What the constraint search depends on: the extracted netlist, the bench code, the grid."""
-    import hashlib
-    from . import bench, measure
-    h = hashlib.sha256()
-    for part in (Dut(cell).text, Path(measure.__file__).read_text(), Path(bench.__file__).read_text(),
-                 repr(constraint_grid(ck)), repr(cgrid(cell, ck)), ck):
-        h.update(part.encode() + b"\0")
-    return h.hexdigest()
-
-
-def constraints(cell: str, ck: str, workers=None) -> dict:
-    """{"setup"|"hold": {"rise"|"fall": 4x4 values (ns)}} of a latch's data pin against the
-    enable's closing edge on the kit's CONSTRAINT_4x4 grid (measure.constraint_search), the
-    worse (larger) of the delay table's smallest and largest load. The four grid corners are
-    searched from [-4, +4] ns; the inner points start from +-WARM about the bilinear
-    interpolation of the corners (widened when that bracket does not hold the answer).
-    The result is kept in build/char/liberty/constraint/<cell>_<ck>.json under
-    constraints_key (netlist, bench code and grid): the same inputs give the same numbers
-    without re-running the search."""
-    cache = RUN / "constraint" / f"{cell}_{ck}.json"
-    key = constraints_key(cell, ck)
-    if cache.exists():
-        d = json.loads(cache.read_text())
-        if d.get("key") == key:
-            return d["values"]
-    ci, ri = constraint_grid(ck)
-    _, l_idx = cgrid(cell, ck)
-    loads = (l_idx[0], l_idx[-1])
-    series = [(chk, e, ld) for chk in ("setup", "hold") for e in ("rise", "fall") for ld in loads]
-    corner_ij = [(0, 0), (0, len(ri) - 1), (len(ci) - 1, 0), (len(ci) - 1, len(ri) - 1)]
-    run_dir = RUN / "constraint" / f"{cell}_{ck}"
-
-    def run(decks):
-        return spice.run_many(decks, run_dir, workers, quiet=True)
-
-    def pt(sr, i, j):
-        return (sr[0], sr[1], ci[i], ri[j], sr[2])
-    found = constraint_search(cell, ck, [pt(sr, i, j) for sr in series for i, j in corner_ij], run)
-    start, inner = {}, []
-    for sr in series:
-        v00, v03, v30, v33 = (found[pt(sr, i, j)] for i, j in corner_ij)
-        for i in range(len(ci)):
-            for j in range(len(ri)):
-                if (i, j) in corner_ij:
-                    continue
-                x = (ci[i] - ci[0]) / (ci[-1] - ci[0])
-                y = (ri[j] - ri[0]) / (ri[-1] - ri[0])
-                guess = (1 - x) * (1 - y) * v00 + (1 - x) * y * v03 + x * (1 - y) * v30 + x * y * v33
-                start[pt(sr, i, j)] = (guess - WARM, guess + WARM)
-                inner.append(pt(sr, i, j))
-    found.update(constraint_search(cell, ck, inner, run, start=start))
-    out = {}
-    for chk in ("setup", "hold"):
-        for e in ("rise", "fall"):
-            out.setdefault(chk, {})[e] = [[max(found[(chk, e, sd, se, ld)] for ld in loads) * 1e9
-                                           for se in ri] for sd in ci]
-    cache.parent.mkdir(parents=True, exist_ok=True)
-    cache.write_text(json.dumps({"key": key, "values": out}, indent=1) + "\n")
-    return out
 
 
 # ------------------------------------------------------------------------ writing

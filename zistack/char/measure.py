@@ -1,6 +1,6 @@
 """Measurement decks on the extracted netlists (and kit cells): NLDM timing/power/input charge
-per timing arc, latch setup/hold, leakage per input state, FO4 delay. Each deck is one ngspice
-process.
+per timing arc, leakage per input state, FO4 delay (a latch's setup / hold:
+zistack.char.constraint). Each deck is one ngspice process.
 
 Timing deck (one per cell x arc x corner x input slew): one copy of the cell per output load,
 each with its own supply and its own input source, so every copy's supply energy and input
@@ -21,38 +21,6 @@ dlhq_1 style timing_type rising_edge / falling_edge, non_unate): per copy the la
 holding 0, the data pin goes to 1 while it is closed (the output must hold), then the enable
 opens the latch (output rises: cell_rise), closes it again holding 1, the data goes to 0 and the
 enable opens it (output falls: cell_fall). Delay from the enable's 50 % on its opening edge.
-
-Latch setup / hold (constraint_deck, searched by constraint_search from liberty.constraints):
-data pin against the closing edge of the enable, 50 % to 50 %, for a rising and a falling data
-edge, on the kit's CONSTRAINT_4x4 grid (data transition x enable transition). Pass criteria
-(per copy; all copies share one enable source):
-  setup: the data changes `offset` before the closing edge (it was at the old value since the
-         start, latch transparent); the output must show the new value (past 90 % / under 10 %
-         of VDD) T_CHECK = 5 ns after the closing edge and at the end (T_AFTER = 8 ns after),
-         and its data 50 % -> output 50 % delay must be at most SETUP_PUSHOUT = 1.1 x that of a
-         reference copy whose data changes CONSTRAINT_SPAN (or more) early (the usual 10 %
-         push-out).
-  hold:  the latch closes holding the old value; the data changes `offset` after the closing
-         edge; the output must stay within 10 % of VDD of the old value over the whole time
-         from the start of the closing edge to the end (a glitch over 10 % fails).
-The reference delay of a setup point is simulated once (reference_deck), before the search.
-The constraint is the smallest passing offset, searched by bisection (constraint_search):
-CONSTRAINT_COPIES = 1 offset inside the bracket per ngspice run (and its two ends on the first
-run, which must fail / pass, else the bracket is widened), the bracket narrowed to the last
-failing / first passing pair until it is under CONSTRAINT_RES = 10 ps; the passing end is
-reported (pessimistic by at most 10 ps, and by the first pass after the last failure if the
-pattern is not monotone). Many points are searched at once: a round's copies of all points
-share decks of CONSTRAINT_BATCH copies, each copy with its own enable and data sources, so
-ngspice starts once per deck (its start-up is 0.2 s, a copy of the latch 0.2 s: zs_isolatch_1,
-typ) and bisection costs a quarter of the CPU time of seven offsets per point and run. liberty.constraints
-starts the four grid corners from [-4, +4] ns and the inner points from +-0.25 ns about the
-corners' bilinear interpolation, and runs every point at the smallest and the largest load of
-the delay table, the larger value kept: the storage node is inside the cell and the output has
-its own driver, so the two differ little (within 10 %, tests/test_iso_cells.py), but not always
-in the same direction.
-On the kit's sg13g2_dlhq_1 (its schematic netlist) the method gives setup 0.195 / 0.031 ns and
-hold -0.170 / -0.025 ns (data rise / fall, 2nd/2nd index), the kit's Liberty 0.191 / 0.033 and
--0.173 / -0.025 ns (tests/test_char_arcs.py).
 """
 import math
 
@@ -285,17 +253,7 @@ def timing_parse(cell: str, ck: str, slew_ns: float, loads_pf: list, r: dict,
     return out
 
 
-# ------------------------------------------------------------------------ latch setup / hold
-CONSTRAINT_COPIES = 1       # offsets inside the bracket per point and round (+ its ends on the first)
-CONSTRAINT_BATCH = 8        # latch copies per ngspice deck (points of one round share decks)
-CONSTRAINT_SPAN = 4e-9      # initial bracket [-SPAN, +SPAN] s
-CONSTRAINT_RES = 10e-12     # stop when the bracket is narrower, s
-CONSTRAINT_MAX = 32e-9      # the bracket may grow to [-MAX, +MAX] when its ends do not fail/pass
-T_CHECK = 5e-9              # setup: output checked this long after the closing edge ...
-T_AFTER = 8e-9              # ... and at the end, this long after it
-SETUP_PUSHOUT = 1.1         # setup: data -> output delay at most this x the early-data delay
-
-
+# ------------------------------------------------------------------------ latch pins
 def latch_pins(cell: str) -> tuple:
     """(data pin, enable pin, enable level that makes the latch transparent)."""
     en = [a for a in arcs(cell) if a.edge]
@@ -304,169 +262,6 @@ def latch_pins(cell: str) -> tuple:
     e = en[0]
     dp = [p for p in input_pins(cell) if p != e.pin][0]
     return dp, e.pin, (0 if e.edge == "fall" else 1)
-
-
-def constraint_deck(cell: str, ck: str, copies: list, qref: dict | None = None) -> str:
-    """One copy of the latch per entry of `copies`, each (check, data_edge, s_data, s_en,
-    load_pf, offset): `check` setup|hold of the data pin's `data_edge` rise|fall against the
-    enable's closing edge, `offset` s, the enable's and the data's transitions (ns) and the load
-    (pF) of its own. All copies close at one instant tc, each through an enable source of its
-    own. A setup copy passes when its output shows the new value T_CHECK after tc and at the end
-    and its data -> output delay is at most SETUP_PUSHOUT x qref[(data_edge, s_data, s_en,
-    load_pf)] (reference_deck: the same copy with its data CONSTRAINT_SPAN early). RESULT ok<k>
-    1/0 per copy, in order."""
-    c = CORNERS[ck]
-    d = Dut(cell)
-    dp, e, on = latch_pins(cell)
-    y = output_pin(cell)
-    v = c.vdd
-    # enable 50 % (closing): every edge starts at least 0.5 ns after t = 0
-    tc = 0.5e-9 + max(max(ramp(x[3] * 1e-9) / 2, (1 if x[0] == "setup" else -1) * x[5]
-                          + ramp(x[2] * 1e-9) / 2) for x in copies)
-    tend = tc + T_AFTER
-    von, voff = on * v, (1 - on) * v
-    lines = [header(c, [d], f"setup / hold of {cell} (extracted): {dp} against {e} closing, "
-                            f"{len(copies)} copies, each with its own transitions, load and offset"),
-             OPTIONS, f"Vdd vdd 0 {fmt(v)}"]
-    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran 50p {fmt(tend)}"]
-    vh, lets = fmt(v / 2), []
-    for k, (check, data_edge, s_data, s_en, load_pf, off) in enumerate(copies):
-        trd, tre = ramp(s_data * 1e-9), ramp(s_en * 1e-9)
-        old, new = (0, 1) if data_edge == "rise" else (1, 0)
-        t50 = tc - off if check == "setup" else tc + off
-        en = [0, von, tc - tre / 2, von, tc + tre / 2, voff]
-        dd = [0, old * v, t50 - trd / 2, old * v, t50 + trd / 2, new * v]
-        lines += [f"Ve{k} e{k} 0 {_pwl(en)}", f"Vd{k} d{k} 0 {_pwl(dd)}",
-                  d.inst(f"X{k}", **{e: f"e{k}", dp: f"d{k}", y: f"y{k}", "VDD": "vdd", "VSS": "0"}),
-                  f"Cl{k} y{k} 0 {fmt(load_pf * 1e-12)}"] + _nonempty(d.nodesets(f"X{k}", v))
-        if check == "setup":
-            q = qref[(data_edge, s_data, s_en, load_pf)]
-            ctl += [f"meas tran a{k} find v(y{k}) at={fmt(tc + T_CHECK)}",
-                    f"meas tran b{k} find v(y{k}) at={fmt(tend - 1e-12)}",
-                    f"meas tran q{k} trig v(d{k}) val={vh} {data_edge}=1 targ v(y{k}) val={vh} "
-                    f"{data_edge}=1"]
-            ok = (f"(a{k} gt {fmt(0.9 * v)}) and (b{k} gt {fmt(0.9 * v)})" if new else
-                  f"(a{k} lt {fmt(0.1 * v)}) and (b{k} lt {fmt(0.1 * v)})")
-            ok += f" and (q{k} le {fmt(SETUP_PUSHOUT * q)})"
-        else:
-            fn = "max" if old == 0 else "min"
-            ctl += [f"meas tran a{k} {fn} v(y{k}) from={fmt(tc - tre / 2)} to={fmt(tend)}"]
-            ok = f"(a{k} lt {fmt(0.1 * v)})" if old == 0 else f"(a{k} gt {fmt(0.9 * v)})"
-        lets += [f"let ok{k} = {ok}", f"echo RESULT ok{k} $&ok{k}"]
-    ctl += lets + [".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n"
-
-
-def reference_deck(cell: str, ck: str, groups: list) -> str:
-    """The setup reference of every (data_edge, s_data, s_en, load_pf) in `groups`: the copy
-    with its data CONSTRAINT_SPAN before the closing edge (the latch transparent long enough);
-    RESULT q<k>, its data 50 % -> output 50 % delay (s)."""
-    c = CORNERS[ck]
-    d = Dut(cell)
-    dp, e, on = latch_pins(cell)
-    y = output_pin(cell)
-    v = c.vdd
-    tc = 0.5e-9 + max(max(ramp(g[2] * 1e-9) / 2, CONSTRAINT_SPAN + ramp(g[1] * 1e-9) / 2)
-                      for g in groups)
-    von, voff = on * v, (1 - on) * v
-    lines = [header(c, [d], f"setup references of {cell} (extracted): {dp} {CONSTRAINT_SPAN * 1e9:g} ns "
-                            f"before {e} closes, {len(groups)} copies"),
-             OPTIONS, f"Vdd vdd 0 {fmt(v)}"]
-    ctl = [".control", "set noaskquit", "set num_threads=1", f"tran 50p {fmt(tc + T_AFTER)}"]
-    vh = fmt(v / 2)
-    for k, (data_edge, s_data, s_en, load_pf) in enumerate(groups):
-        trd, tre = ramp(s_data * 1e-9), ramp(s_en * 1e-9)
-        old, new = (0, 1) if data_edge == "rise" else (1, 0)
-        t50 = tc - CONSTRAINT_SPAN
-        en = [0, von, tc - tre / 2, von, tc + tre / 2, voff]
-        dd = [0, old * v, t50 - trd / 2, old * v, t50 + trd / 2, new * v]
-        lines += [f"Ve{k} e{k} 0 {_pwl(en)}", f"Vd{k} d{k} 0 {_pwl(dd)}",
-                  d.inst(f"X{k}", **{e: f"e{k}", dp: f"d{k}", y: f"y{k}", "VDD": "vdd", "VSS": "0"}),
-                  f"Cl{k} y{k} 0 {fmt(load_pf * 1e-12)}"] + _nonempty(d.nodesets(f"X{k}", v))
-        ctl += [f"meas tran q{k} trig v(d{k}) val={vh} {data_edge}=1 targ v(y{k}) val={vh} "
-                f"{data_edge}=1", f"echo RESULT q{k} $&q{k}"]
-    ctl += [".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n"
-
-
-def constraint_parse(r: dict, n: int) -> list:
-    """[True/False per copy]; a failed measurement counts as a failing copy."""
-    return [r.get(f"ok{k}", math.nan) == 1 for k in range(n)]
-
-
-def _grid(lo: float, hi: float, ends: bool) -> list:
-    """CONSTRAINT_COPIES offsets evenly inside (lo, hi), plus the two ends if `ends`."""
-    n = CONSTRAINT_COPIES + 1
-    inner = [lo + (hi - lo) * k / n for k in range(1, n)]
-    return [lo] + inner + [hi] if ends else inner
-
-
-def _batches(items: list, size: int) -> list:
-    return [items[i:i + size] for i in range(0, len(items), size)]
-
-
-def constraint_search(cell: str, ck: str, points: list, run, workers=None,
-                      start: dict | None = None) -> dict:
-    """Smallest passing offset for every point (check, data_edge, s_data, s_en, load_pf) by
-    bisection; `run(decks) -> results` runs ngspice decks. The setup references
-    (reference_deck) are simulated first, once per point. A point starts from the bracket
-    `start[point]` (default [-CONSTRAINT_SPAN, +CONSTRAINT_SPAN]); its first round includes the
-    two ends, which must fail (lower) and pass (upper), else the bracket is widened about its
-    middle (x 4, up to +-CONSTRAINT_MAX). Later rounds simulate only CONSTRAINT_COPIES offsets
-    inside the bracket: the ends keep the verdicts of the round that set them (a re-run of the
-    same offset in a deck whose times are shifted may differ by noise at the ps level). The
-    bracket becomes the last failing / first passing pair (pessimistic if the pass/fail pattern
-    is not monotone) until it is narrower than CONSTRAINT_RES. Each round's copies of all points
-    go into decks of CONSTRAINT_BATCH copies (ngspice starts once per deck, not per point).
-    Returns point -> seconds (the passing end)."""
-    start = start or {}
-    br = {p: start.get(p, (-CONSTRAINT_SPAN, CONSTRAINT_SPAN)) for p in points}
-    groups = sorted({p[1:] for p in points if p[0] == "setup"})
-    qref = {}
-    if groups:
-        decks = {f"r{i}": reference_deck(cell, ck, g)
-                 for i, g in enumerate(_batches(groups, CONSTRAINT_BATCH))}
-        res = run(decks)
-        for i, g in enumerate(_batches(groups, CONSTRAINT_BATCH)):
-            for k, grp in enumerate(g):
-                q = res[f"r{i}"].get(f"q{k}", math.nan)
-                if not q > 0:
-                    raise MeasureError(f"{cell} {ck} setup reference {grp}: no data -> output delay "
-                                       f"with the data {CONSTRAINT_SPAN * 1e9:g} ns early")
-                qref[grp] = q
-    checked = set()
-    while True:
-        todo = [p for p in points if p not in checked or br[p][1] - br[p][0] > CONSTRAINT_RES]
-        if not todo:
-            break
-        offs = {p: _grid(*br[p], p not in checked) for p in todo}
-        copies = [(p, o) for p in todo for o in offs[p]]
-        batches = _batches(copies, CONSTRAINT_BATCH)
-        res = run({f"c{i}": constraint_deck(cell, ck, [p + (o,) for p, o in b], qref)
-                   for i, b in enumerate(batches)})
-        verdict = {}
-        for i, b in enumerate(batches):
-            for (p, _), ok in zip(b, constraint_parse(res[f"c{i}"], len(b))):
-                verdict.setdefault(p, []).append(ok)
-        for p in todo:
-            ok = verdict[p]
-            lo, hi = br[p]
-            if p not in checked:
-                if ok[0] or not ok[-1]:
-                    mid, half = (lo + hi) / 2, (hi - lo) / 2
-                    if half >= CONSTRAINT_MAX:
-                        raise MeasureError(
-                            f"{cell} {ck} {p}: {'passes' if ok[0] else 'fails'} at the bracket end "
-                            f"{offs[p][0 if ok[0] else -1] * 1e9:g} ns (CONSTRAINT_MAX)")
-                    br[p] = (mid - 4 * half, mid + 4 * half)
-                    continue
-                checked.add(p)
-                grid_ = offs[p]
-            else:
-                grid_, ok = [lo] + offs[p] + [hi], [False] + ok + [True]
-            last_fail = max(k for k, x in enumerate(ok) if not x)
-            br[p] = (grid_[last_fail], grid_[last_fail + 1])
-    return {p: br[p][1] for p in points}
 
 
 # ------------------------------------------------------------------------ leakage

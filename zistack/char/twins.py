@@ -61,6 +61,18 @@ def kit_grid(kit_cell: str, corner_name: str) -> tuple[list, list]:
     return [float(x) for x in m.group(1).split(",")], [float(x) for x in m.group(2).split(",")]
 
 
+def constraint_grid(ck: str) -> tuple[list, list]:
+    """index_1 (constrained pin transition) and index_2 (related pin transition), ns, of the
+    kit's CONSTRAINT_4x4 template at corner `ck` (a key or a Liberty corner name)."""
+    from ..corners import corner
+    text = _lib_text(corner(ck).name)
+    m = re.search(r"lu_table_template \(CONSTRAINT_4x4\) \{.*?index_1 \(\"([^\"]+)\"\);"
+                  r"\s*index_2 \(\"([^\"]+)\"\);", text, re.S)
+    if not m:
+        raise ValueError(f"sg13g2_stdcell_{corner(ck).name}.lib has no CONSTRAINT_4x4 template")
+    return [float(x) for x in m.group(1).split(",")], [float(x) for x in m.group(2).split(",")]
+
+
 def cell_grid(cell: str, corner_name: str) -> tuple[list, list]:
     """The index grid of our cell's tables: its twin's (sg13g2_inv_1's for cells without one)."""
     t = twin(cell)

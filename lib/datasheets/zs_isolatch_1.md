@@ -104,30 +104,30 @@ At the grid points 2, 4, 6 of each cell's own table (input transition and load o
 
 | corner | check | data edge | fastest / fastest | fastest / slowest | slowest / fastest | slowest / slowest |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | hold_rising A vs ISO | rise | -0.04688 | 0.0625 | -0.3984 | -0.1328 |
+| typ_1p20V_25C | hold_rising A vs ISO | rise | -0.04688 | 0.0625 | -0.3984 | -0.1406 |
 | typ_1p20V_25C | hold_rising A vs ISO | fall | -0.07031 | -0.3359 | -0.2734 | -0.5859 |
-| typ_1p20V_25C | setup_rising A vs ISO | rise | 0.07812 | 0.2734 | 0.4766 | 0.2188 |
-| typ_1p20V_25C | setup_rising A vs ISO | fall | 0.1172 | 1.852 | 0.3828 | 1.5 |
+| typ_1p20V_25C | setup_rising A vs ISO | rise | 0.08031 | 0.2734 | 0.4766 | 0.2188 |
+| typ_1p20V_25C | setup_rising A vs ISO | fall | 0.1166 | 1.852 | 0.3828 | 1.5 |
 | slow_1p08V_125C | hold_rising A vs ISO | rise | -0.07031 | 0.07031 | -0.5625 | -0.2422 |
 | slow_1p08V_125C | hold_rising A vs ISO | fall | -0.1016 | -0.5078 | -0.4219 | -0.7891 |
-| slow_1p08V_125C | setup_rising A vs ISO | rise | 0.125 | 0.3047 | 0.6719 | 0.4062 |
-| slow_1p08V_125C | setup_rising A vs ISO | fall | 0.1719 | 1.898 | 0.5625 | 1.578 |
+| slow_1p08V_125C | setup_rising A vs ISO | rise | 0.1272 | 0.2969 | 0.6719 | 0.4016 |
+| slow_1p08V_125C | setup_rising A vs ISO | fall | 0.1663 | 1.898 | 0.5625 | 1.594 |
 | fast_1p32V_m40C | hold_rising A vs ISO | rise | -0.03125 | 0.05469 | -0.2812 | -0.04688 |
 | fast_1p32V_m40C | hold_rising A vs ISO | fall | -0.04688 | -0.1797 | -0.1562 | -0.4766 |
 | fast_1p32V_m40C | setup_rising A vs ISO | rise | 0.05469 | 0.2344 | 0.3516 | 0.1094 |
-| fast_1p32V_m40C | setup_rising A vs ISO | fall | 0.08594 | 1.797 | 0.2422 | 1.547 |
+| fast_1p32V_m40C | setup_rising A vs ISO | fall | 0.08031 | 1.797 | 0.2422 | 1.547 |
 | typ_1p50V_25C | hold_rising A vs ISO | rise | -0.03125 | 0.02344 | -0.2109 | -0.01562 |
 | typ_1p50V_25C | hold_rising A vs ISO | fall | -0.04688 | -0.1875 | -0.1641 | -0.5391 |
 | typ_1p50V_25C | setup_rising A vs ISO | rise | 0.04688 | 0.2422 | 0.2812 | 0.07812 |
-| typ_1p50V_25C | setup_rising A vs ISO | fall | 0.08594 | 1.773 | 0.25 | 1.578 |
+| typ_1p50V_25C | setup_rising A vs ISO | fall | 0.08812 | 1.773 | 0.25 | 1.586 |
 | slow_1p35V_125C | hold_rising A vs ISO | rise | -0.04688 | 0.03125 | -0.3125 | -0.08594 |
 | slow_1p35V_125C | hold_rising A vs ISO | fall | -0.07031 | -0.2969 | -0.2344 | -0.5938 |
-| slow_1p35V_125C | setup_rising A vs ISO | rise | 0.07812 | 0.2422 | 0.3984 | 0.1641 |
-| slow_1p35V_125C | setup_rising A vs ISO | fall | 0.1172 | 1.82 | 0.3438 | 1.523 |
+| slow_1p35V_125C | setup_rising A vs ISO | rise | 0.07031 | 0.25 | 0.3984 | 0.1641 |
+| slow_1p35V_125C | setup_rising A vs ISO | fall | 0.1116 | 1.82 | 0.3438 | 1.539 |
 | fast_1p65V_m40C | hold_rising A vs ISO | rise | -0.01562 | 0.02344 | -0.1484 | 0.04688 |
 | fast_1p65V_m40C | hold_rising A vs ISO | fall | -0.03125 | -0.08594 | -0.09375 | -0.5234 |
 | fast_1p65V_m40C | setup_rising A vs ISO | rise | 0.03906 | 0.2266 | 0.2109 | 0.007812 |
-| fast_1p65V_m40C | setup_rising A vs ISO | fall | 0.0625 | 1.727 | 0.1719 | 1.672 |
+| fast_1p65V_m40C | setup_rising A vs ISO | fall | 0.06469 | 1.734 | 0.1719 | 1.688 |
 
 Unit ns; data transition / enable transition at the ends of the constraint grid (full tables in the Liberty).
 
