@@ -5,7 +5,15 @@
 Every deck is written to <dir>/<name>.cir and run as `ngspice -b <name>.cir` in <dir>, beside a
 copy of the kit's .spiceinit (it loads the PSP OSDI and sets the model search path), with
 PDK=ihp-sg13g2. A failed measurement reads as NaN; a deck that prints no RESULT raises.
+
+Results are kept by content: a deck whose text (with the files it includes from its own
+folder) was run before with the same ngspice and the same kit set-up (the files of
+libs.tech/ngspice -- .spiceinit, models, OSDI -- and of the stdcell and IO spice folders on the
+.spiceinit's search path) is not run again; its log is taken from build/spice/<digest>.log (the store every run writes to) and read
+as a fresh one. So `make logic` and the tests, or the grader and the benches, never simulate
+the same deck twice in one build.
 """
+import hashlib
 import math
 import os
 import re
@@ -13,9 +21,12 @@ import shutil
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
-from .. import kit
+from .. import BUILD, files, kit
+
+STORE = BUILD / "spice"
 
 
 class SpiceError(RuntimeError):
@@ -74,18 +85,56 @@ def parse(log: str) -> dict:
 ABORTED = re.compile(r"^.*(?:Timestep too small|simulation\(s\) aborted).*$", re.M)
 
 
+KIT_SPICE = ("libs.tech/ngspice", "libs.ref/sg13g2_stdcell/spice", "libs.ref/sg13g2_io/spice")
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^\s'\"]+)", re.M | re.I)
+
+
+@lru_cache(maxsize=1)
+def setup_stamp() -> str:
+    """The ngspice build and the kit's ngspice set-up (every file under KIT_SPICE, by name,
+    size and modification time): what a deck's result depends on besides its text."""
+    h = hashlib.sha256(version().encode())
+    for sub in KIT_SPICE:
+        root = kit.kit_root() / sub
+        for f in sorted(root.rglob("*")) if root.is_dir() else ():
+            if f.is_file():
+                st = f.stat()
+                h.update(f"{sub}/{f.relative_to(root)} {st.st_size} {st.st_mtime_ns}\n".encode())
+    return h.hexdigest()
+
+
+def deck_key(text: str, run_dir: Path) -> str:
+    """The digest a deck's result is kept under: its text, the files it includes from its own
+    folder (by content), and setup_stamp()."""
+    h = hashlib.sha256(setup_stamp().encode() + b"\0" + text.encode())
+    for name in INCLUDE.findall(text):
+        f = Path(run_dir) / name
+        if f.is_file():
+            h.update(b"\0" + name.encode() + b"\0" + f.read_bytes())
+    return h.hexdigest()
+
+
 def run_one(name: str, text: str, run_dir: Path) -> dict:
     deck = run_dir / f"{name}.cir"
     deck.write_text(text)
+    stored = STORE / f"{deck_key(text, run_dir)}.log"
     t0 = time.monotonic()
-    env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp", OMP_NUM_THREADS="1")
-    p = subprocess.run([ngspice(), "-b", deck.name], cwd=run_dir, env=env,
-                       capture_output=True, text=True, timeout=600)
-    log = p.stdout + p.stderr
-    (run_dir / f"{name}.log").write_text(log)
-    res = parse(log)
-    if not res:
-        raise SpiceError(f"{deck} printed no RESULT (rc {p.returncode}); see {run_dir / (name + '.log')}")
+    log = stored.read_text() if stored.is_file() else None
+    res = parse(log) if log else {}
+    if res:                                  # run before: the same deck, ngspice and kit set-up
+        files.write_text(run_dir / f"{name}.log", log)
+        res["_reused"] = True
+    else:
+        env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp", OMP_NUM_THREADS="1")
+        p = subprocess.run([ngspice(), "-b", deck.name], cwd=run_dir, env=env,
+                           capture_output=True, text=True, timeout=600)
+        log = p.stdout + p.stderr
+        files.write_text(run_dir / f"{name}.log", log)
+        res = parse(log)
+        if not res:
+            raise SpiceError(f"{deck} printed no RESULT (rc {p.returncode}); see {run_dir / (name + '.log')}")
+        STORE.mkdir(parents=True, exist_ok=True)
+        files.write_text(stored, log)
     res["_seconds"] = round(time.monotonic() - t0, 2)
     m = ABORTED.search(log)
     if m:
