@@ -35,6 +35,13 @@ def built():
 
 
 @pytest.fixture(scope="session")
+def geometry(built):
+    """name -> geometry digest of each layout built for the session (zistack.build)."""
+    from zistack.build import geometry_digest
+    return {name: geometry_digest(path, name) for name, path in built.items()}
+
+
+@pytest.fixture(scope="session")
 def results():
     """Verification records written by `make verify` (build/verify/*.json)."""
     recs = {}

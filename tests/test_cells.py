@@ -1,4 +1,5 @@
-"""Every reference cell: its frame, its schematic, and its kit checks (run by `make verify`)."""
+"""Every reference cell: its frame, its schematic, and its kit checks (run by `make verify`; each
+record names the layout it checked by its geometry digest, and must name the one built here)."""
 import ast
 import re
 
@@ -46,15 +47,20 @@ def test_pins_match_schematic(built, name):
 
 @pytest.mark.parametrize("check", ["drc", "lvs", "erc", "xor"])
 @pytest.mark.parametrize("name", NAMES)
-def test_verified(results, name, check):
+def test_verified(results, geometry, name, check):
     r = results.get((name, check))
     assert r is not None, f"no {check} result for {name}: run `make verify` first"
+    assert r.get("geometry") == geometry[name], \
+        f"the {check} record of {name} is of another layout: run `make verify` again"
     assert r["passed"], f"{check} {name}: {r['detail']}"
 
 
-def test_abutment_array_is_clean(results):
+def test_abutment_array_is_clean(results, geometry):
+    from zistack.verify.batch_drc import array_digest
     r = results.get(("zs_abut", "drc"))
     assert r is not None, "no abutment DRC result: run `make abut` first"
+    assert r.get("geometry") == array_digest(geometry), \
+        "the abutment DRC record is of other layouts: run `make drc` again"
     assert r["passed"], r["detail"]
 
 

@@ -1,5 +1,5 @@
-"""Isolation cells (zistack/cells/iso.py): each passes the kit DRC and LVS; with its A and ISO
-labels swapped LVS fails; they abut themselves, each other and the kit's cells DRC clean;
+"""Isolation cells (zistack/cells/iso.py): each passes the kit DRC and LVS (the records of
+`make verify`, tests/test_cells.py); with its A and ISO labels swapped LVS fails; they abut themselves, each other and the kit's cells DRC clean;
 every signal pin has a Metal1 pin pad on the routing grid. The latch keeps its storage loop
 off Y (its schematic, which LVS ties the layout to); after extraction each cell drives like
 sg13g2_inv_1 on every arc, and the latch's setup time does not follow the load on Y."""
@@ -37,14 +37,6 @@ def test_catalogue():
         assert cd.pins == ("Y", "A", "ISO", "VDD", "VSS") and cd.family == "iso" and cd.lab == 6
         assert cd.iso.enable == "ISO" and cd.iso.data == "A"
     assert CELLS["zs_isolatch_1"].latch == "!ISO"
-
-
-@pytest.mark.parametrize("cell", ISO)
-def test_drc_and_lvs_pass(gds, cell, tmp_path):
-    d = run_drc(gds[cell], cell, tmp_path / "drc")
-    assert d.clean, d.summary()
-    r = run_lvs(gds[cell], cell, schematic(cell), tmp_path / "lvs")
-    assert r.passed, r.reason
 
 
 def test_latch_storage_loop_is_internal():

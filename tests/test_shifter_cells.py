@@ -1,5 +1,6 @@
-"""Level shifters: the kit DRC and LVS pass, and the thick-oxide devices are truly
-HV -- without the ThickGateOx layer the kit LVS extracts thin-oxide devices and fails."""
+"""Level shifters: the kit LVS passes with the thick-oxide devices extracted as HV (their DRC:
+the records of `make verify`, tests/test_cells.py), and those devices are truly HV -- without
+the ThickGateOx layer the kit LVS extracts thin-oxide devices and fails."""
 import re
 
 import klayout.db as db
@@ -8,7 +9,6 @@ import pytest
 from zistack import ROOT
 from zistack.cells import CELLS
 from zistack.rules import R
-from zistack.verify.drc import run_drc
 from zistack.verify.lvs import run_lvs
 
 SHIFTERS = sorted(n for n, c in CELLS.items() if c.shift is not None)
@@ -26,12 +26,6 @@ def _hv_devices(netlist_text: str) -> int:
 
 def test_there_are_shifters():
     assert "zs_lsdn_1" in SHIFTERS
-
-
-@pytest.mark.parametrize("name", SHIFTERS)
-def test_drc_clean(built, name, tmp_path):
-    res = run_drc(built[name], name, tmp_path / "drc")
-    assert res.clean, res.counts
 
 
 @pytest.mark.parametrize("name", SHIFTERS)

@@ -3,8 +3,11 @@
     python -m zistack.build [CELL ...]      (default: every cell)
 """
 import argparse
+import hashlib
 import sys
 import time
+
+import klayout.db as kdb
 
 from . import BUILD
 from .cells import CELLS, get
@@ -18,6 +21,24 @@ def build_cell(name: str):
     if cv.cell.name != name:
         raise RuntimeError(f"generator of {name} drew top cell {cv.cell.name}")
     return cv.write(GDS_DIR / f"{name}.gds")
+
+
+def geometry_digest(path, cell: str) -> str:
+    """Digest of the geometry and labels `cell` draws in the GDS at `path` (the GDS bytes carry
+    write times): equal digests, equal layouts for every check that reads them."""
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.cell(cell)
+    h = hashlib.sha256()
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        items = sorted(str(it.shape().polygon.transformed(it.trans())) if not it.shape().is_text()
+                       else str(it.shape().text.transformed(it.trans()))
+                       for it in top.begin_shapes_rec(li).each())
+        h.update(f"{info.layer}/{info.datatype}:{len(items)}\n".encode())
+        for s in items:
+            h.update(s.encode() + b"\n")
+    return h.hexdigest()
 
 
 def main(argv=None):

@@ -34,6 +34,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import BUILD, ROOT, files
+from ..build import geometry_digest
 from ..cells import CELLS
 from .netlist import SCHEMATICS, read_cdl
 
@@ -319,29 +320,9 @@ def outputs(cell: str) -> tuple[Path, Path]:
     return PEX / f"{cell}.spice", PEX / f"{cell}.json"
 
 
-def gds_digest(path: Path, cell: str) -> str:
-    """Digest of the drawn geometry and labels (the GDS bytes carry write times)."""
-    import hashlib
-
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(path))
-    top = ly.cell(cell)
-    h = hashlib.sha256()
-    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
-        info = ly.get_info(li)
-        items = sorted(str(it.shape().polygon.transformed(it.trans())) if not it.shape().is_text()
-                       else str(it.shape().text.transformed(it.trans()))
-                       for it in top.begin_shapes_rec(li).each())
-        h.update(f"{info.layer}/{info.datatype}:{len(items)}\n".encode())
-        for s in items:
-            h.update(s.encode() + b"\n")
-    return h.hexdigest()
-
-
 def inputs_digest(cell: str) -> str:
     import hashlib
-    h = hashlib.sha256(gds_digest(GDS / f"{cell}.gds", cell).encode())
+    h = hashlib.sha256(geometry_digest(GDS / f"{cell}.gds", cell).encode())
     h.update((SCHEMATICS / f"{cell}.cdl").read_bytes())
     h.update(REQ312.read_bytes())
     h.update(Path(__file__).read_bytes())
@@ -352,7 +333,7 @@ def _same_inputs(cell: str, gds: Path) -> bool:
     """`gds` draws exactly the geometry and labels of build/gds/<cell>.gds (its extraction
     would read the same inputs as the one in build/pex/)."""
     try:
-        return gds_digest(gds, cell) == gds_digest(GDS / f"{cell}.gds", cell)
+        return geometry_digest(gds, cell) == geometry_digest(GDS / f"{cell}.gds", cell)
     except Exception:        # an unreadable layout or a missing cell: extract it and say why
         return False
 

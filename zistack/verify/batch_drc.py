@@ -10,8 +10,9 @@ share rails. Each violation is attributed:
   - in the array, to the instances it falls between (zistack.verify.pairs), e.g.
     "sg13g2_buf_8 | zs_fill_1 | sg13g2_inv_1 (row R0, zs_fill_1 mirrored)", and to each of
     our cells among them.
-Writes build/verify/CELL.drc.json (cell, check, passed, detail, seconds, and `pairs`: the
-array violations the cell stands in) and zs_abut.drc.json (every array violation).
+Writes build/verify/CELL.drc.json (cell, check, passed, detail, seconds, geometry: the digest
+of the layout checked, and `pairs`: the array violations the cell stands in) and
+zs_abut.drc.json (every array violation; geometry: the digest of all the cells' digests).
 
     python -m zistack.verify.batch_drc [--chunks N]
 
@@ -20,6 +21,7 @@ The cells are split into N groups of about equal array size (default: the usable
 is one single-threaded process per run, so this is what lets more CPUs shorten the stage.
 """
 import argparse
+import hashlib
 import json
 import os
 import sys
@@ -31,6 +33,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from .. import BUILD
+from ..build import geometry_digest
 from ..cells import CELLS
 from .abut import ALL_KIT, build_abutment_gds
 from .drc import run_drc
@@ -139,6 +142,16 @@ def _fmt(c: dict) -> str:
     return ", ".join(f"{k}: {v}" for k, v in sorted(c.items()))
 
 
+def digests() -> dict:
+    """cell -> geometry digest of build/gds/<cell>.gds (zistack.build.geometry_digest)."""
+    return {n: geometry_digest(BUILD / "gds" / f"{n}.gds", n) for n in sorted(CELLS)}
+
+
+def array_digest(geometry: dict) -> str:
+    """The array's digest: of every cell's, in name order."""
+    return hashlib.sha256("".join(f"{n} {d}\n" for n, d in sorted(geometry.items())).encode()).hexdigest()
+
+
 def _grouped(pairs: list) -> list:
     """[{rule, pair, count}] with equal (rule, pair) merged, most frequent first."""
     g = {}
@@ -148,7 +161,7 @@ def _grouped(pairs: list) -> list:
             for (r, n), k in sorted(g.items(), key=lambda kv: (-kv[1], kv[0]))]
 
 
-def write_records(counts: dict, pairs: list, secs: float) -> int:
+def write_records(counts: dict, pairs: list, secs: float, geometry: dict) -> int:
     """build/verify/*.drc.json for every cell and the array; prints one line each.
     Returns the number of failing records."""
     (BUILD / "verify").mkdir(parents=True, exist_ok=True)
@@ -162,7 +175,7 @@ def write_records(counts: dict, pairs: list, secs: float) -> int:
             detail += (f"; abutted: {sum(p['count'] for p in mine)} in the array "
                        f"({_fmt({r: sum(p['count'] for p in mine if p['rule'] == r) for r in {p['rule'] for p in mine}})})")
         rec = {"cell": name, "check": "drc", "passed": ok, "detail": detail, "seconds": secs,
-               "pairs": mine}
+               "geometry": geometry[name], "pairs": mine}
         (BUILD / "verify" / f"{name}.drc.json").write_text(json.dumps(rec, indent=1) + "\n")
         bad += not ok
         print(f"DRC  {name:14s} {'PASS' if ok else 'FAIL'}  {detail}")
@@ -172,7 +185,8 @@ def write_records(counts: dict, pairs: list, secs: float) -> int:
             print(f"       ... {len(mine) - SHOW} more in build/verify/{name}.drc.json")
     arr = counts.get(ABUT, {})
     rec = {"cell": ABUT, "check": "drc", "passed": not arr, "seconds": secs,
-           "detail": _fmt(arr) if arr else "clean", "pairs": _grouped(pairs)}
+           "detail": _fmt(arr) if arr else "clean", "geometry": array_digest(geometry),
+           "pairs": _grouped(pairs)}
     (BUILD / "verify" / f"{ABUT}.drc.json").write_text(json.dumps(rec, indent=1) + "\n")
     bad += bool(arr)
     print(f"DRC  abutment array (every cell beside itself and beside every kit cell, four "
@@ -237,6 +251,7 @@ def main(argv=None):
     if missing:
         print(f"error: no GDS for {', '.join(missing)}; run `make layout` first", file=sys.stderr)
         return 2
+    geometry = digests()
     groups = chunks(a.chunks or default_mp())
     print(f"DRC  {len(CELLS)} cells alone + the every-kit-neighbour array, in {len(groups)} "
           f"kit runs side by side (full rule set, --mp=1 each): "
@@ -258,9 +273,12 @@ def main(argv=None):
         return 2
     finally:
         done.set()
+    if digests() != geometry:
+        print("error: a cell's GDS changed while the DRC ran; run it again", file=sys.stderr)
+        return 2
     counts, pairs = merge(results)
     secs = round(time.time() - t0, 1)
-    bad = write_records(counts, pairs, secs)
+    bad = write_records(counts, pairs, secs, geometry)
     print(f"DRC  {len(groups)} kit runs over {len(CELLS)} cells and the array: {secs} s "
           f"(slowest kit run {max(r[2] for r in results):.1f} s, {len(os.sched_getaffinity(0))} CPUs)")
     return 1 if bad else 0

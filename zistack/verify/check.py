@@ -3,7 +3,9 @@
     python -m zistack.verify.check drc|lvs|xor CELL
 
 Exit 0 when the check passes, 1 when it fails, 2 on bad input. The JSON holds
-cell, check, passed, detail and seconds; the summary (zistack.verify.summary) reads them.
+cell, check, passed, detail, seconds and the digest of the layout checked (geometry:
+zistack.build.geometry_digest, so a reader can tell that a record is of the layout it has); the
+summary (zistack.verify.summary) and the tests read them.
 """
 import json
 import sys
@@ -11,6 +13,7 @@ import time
 from pathlib import Path
 
 from .. import BUILD, ROOT
+from ..build import geometry_digest
 from ..cells import get
 from . import VerifyError
 
@@ -68,9 +71,12 @@ CHECKS = {"drc": check_drc, "lvs": check_lvs, "xor": check_xor, "erc": check_erc
 
 def run(check: str, cell: str) -> dict:
     t0 = time.time()
+    geometry = geometry_digest(_gds(cell), cell)
     passed, detail = CHECKS[check](cell)
+    if geometry_digest(_gds(cell), cell) != geometry:
+        raise VerifyError(f"{_gds(cell)} changed while its {check} ran; run it again")
     rec = {"cell": cell, "check": check, "passed": bool(passed), "detail": detail,
-           "seconds": round(time.time() - t0, 1)}
+           "seconds": round(time.time() - t0, 1), "geometry": geometry}
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / f"{cell}.{check}.json").write_text(json.dumps(rec, indent=1) + "\n")
     return rec
