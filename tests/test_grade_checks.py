@@ -1,4 +1,5 @@
-"""The grader's layout checks on damaged copies of the references (klayout.db only, no kit run):
+"""The grader's layout checks on damaged copies of the references (klayout.db only, no kit run,
+but for the last test: batched DRC against runs of their own):
 the pin check, the outline check with the allowance measured from the kit, and the DRC
 attribution of a synthetic kit report (cell-local markers, markers between neighbours)."""
 import shutil
@@ -225,3 +226,64 @@ def test_signal_metal2_pin_needs_its_label(built, tmp_path):
     bad = pins.problems(p, "zs_isolatch_1", _cdl("zs_isolatch_1"))
     assert len(bad) == 1 and bad[0].startswith("a Metal2 pin shape (10/2) at") \
         and bad[0].endswith("carries no port label")
+
+
+def test_batch_part_reads_only_its_own_items(built, tmp_path):
+    """A batch report (drc_run.run_batch): part 0 takes the items of its own cells (prefix j0__)
+    and, from the batch's top, those over its frame, shifted into its own frame; an item of
+    part 1, whose cell-local box lies where part 0 stands, is not part 0's."""
+    arr = _array(tmp_path, built)
+    rep = rdb.ReportDatabase("t")
+    rep.top_cell_name = drc_run.BATCH_TOP
+    cat = rep.create_category("M1.b")
+    cat.description = "5.16. M1.b: Min. Metal1 space or notch: 0.18μm."
+    top = rep.create_cell(drc_run.BATCH_TOP)
+    off = db.DVector(1.0, 0.0)       # part 0 stands near the origin, where part 1's local box falls
+    own_top = rep.create_cell("j0__" + drc_run.TOP)
+    own_top.add_reference(rdb.RdbReference(db.DCplxTrans(off), top.rdb_id()))
+    other = rep.create_cell("j1__zs_rxinv_1")
+    other.add_reference(rdb.RdbReference(db.DCplxTrans(db.DVector(500.0, 0)), top.rdb_id()))
+    lone = db.DBox(0.1, -24.9, 0.2, -24.8)                # on the lone copy, in part 0's frame
+    for cell, geom in ((own_top, lone), (other, db.DBox(0.72, 1.6, 0.895, 1.9)),
+                       (top, lone.moved(off))):
+        rep.create_item(cell.rdb_id(), cat.rdb_id()).add_value(geom)
+    path = tmp_path / "batch.lyrdb"
+    rep.save(str(path))
+    frame = db.DBox(-5, -35, 10, 10).moved(off)
+    v = drc_run.attribute(path, arr, "zs_rxinv_1", drc_run.Part("j0__", off, frame))
+    assert [x.where for x in v] == ["with the cell placed alone"], [x.line() for x in v]
+    assert v[0].box.bottom == pytest.approx(0.1)
+
+
+def test_batch_gives_each_layout_its_own_runs_violations(built, tmp_path, monkeypatch):
+    """Two grading DRC layouts (the reference zs_rxinv_1 and a copy whose A pad is one grid
+    step under M1.b from Y) checked in one kit run give each the violations of a run of its
+    own; grading either again reads them from the store, with no kit run."""
+    from zistack.verify.drc import run_drc
+    monkeypatch.setattr(drc_run, "STORE", tmp_path / "store")
+    ly, top = _open(built["zs_rxinv_1"])
+    m1 = _li(ly, "Metal1")
+    t = {s.text.string: s.text for s in top.shapes(_li(ly, "Metal1_text")).each() if s.is_text()}
+    a, y = ([s for s in top.shapes(m1).each() if s.bbox().contains(db.Point(t[n].x, t[n].y))][0]
+            for n in ("A", "Y"))
+    b = a.bbox()
+    a.box = db.Box(b.left, b.bottom, y.bbox().left - round((R["M1.b"] - R["grid"]) / ly.dbu), b.top)
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    layouts = [drc_run.drc_layout(g, "zs_rxinv_1", tmp_path / f"{n}_array.gds")
+               for n, g in (("ref", built["zs_rxinv_1"]), ("bad", bad))]
+    own = []
+    for lay in layouts:
+        res = run_drc(lay, drc_run.TOP, tmp_path / f"own_{lay.stem}", threads=1)
+        own.append([] if res.clean else drc_run.attribute(res.report, lay, "zs_rxinv_1"))
+    assert own[0] == [] and own[1] and {v.rule for v in own[1]} == {"M1.b"}
+    assert drc_run.run_batch([(lay, "zs_rxinv_1") for lay in layouts], 1, tmp_path / "batch") == 2
+    for lay, want in zip(layouts, own):
+        got = drc_run._stored(drc_run.structure_digest(lay))
+        assert [v.line() for v in got] == [v.line() for v in want]
+
+    def no_kit_run(*_a, **_k):
+        raise AssertionError("the kit DRC ran for a layout in the store")
+    monkeypatch.setattr(drc_run, "run_drc", no_kit_run)
+    again = drc_run.run(bad, "zs_rxinv_1", tmp_path / "again")
+    assert [v.line() for v in again] == [v.line() for v in own[1]]

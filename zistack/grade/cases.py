@@ -3,7 +3,8 @@
     python -m zistack.grade.cases [--jobs N] [NAME ...]
 
 Writes build/grade/cases/NAME.gds and NAME.json (the grade plus the expectation and whether
-it was met). Exit 1 if any case's outcome differs from its expectation: its pass/fail, the
+it was met). The cases' DRC layouts are checked first, together, in one kit run per job
+(zistack.grade.drc_run.run_batch); each grade then reads its DRC from that store. Exit 1 if any case's outcome differs from its expectation: its pass/fail, the
 checks that fail, its score, and the reason line each named check must print
 (expect["reasons"] = {check: text its detail must contain}).
 """
@@ -71,6 +72,26 @@ def verdict(case: Case, res: dict) -> list:
     return bad
 
 
+def drc_job(name: str) -> tuple | None:
+    """Draw case `name` and write its grade's DRC layout: (layout path, cell); None when the
+    lab grades no DRC or the drawing is no valid submission (its grade says why)."""
+    from .context import Context
+    from .limits import load as load_limits
+    from .submission import GradeInputError, load
+    case = load_cases()[name]
+    OUT.mkdir(parents=True, exist_ok=True)
+    gds = OUT / f"{name}.gds"
+    case.make(gds)
+    try:
+        sub = load(gds, case.cell)
+    except GradeInputError:
+        return None
+    limits = load_limits(sub.lab)
+    if "drc" not in limits.points:
+        return None
+    return Context(sub, limits, OUT / "runs").drc_layout(), sub.cell
+
+
 def run_case(name: str) -> dict:
     from .cli import grade
     case = load_cases()[name]
@@ -103,6 +124,12 @@ def main(argv=None) -> int:
         print(f"error: unknown case(s) {unknown}; known: {sorted(cases)}", file=sys.stderr)
         return 2
     t0, bad = time.time(), 0
+    with ProcessPoolExecutor(max_workers=a.jobs) as ex:
+        jobs = [j for j in ex.map(drc_job, names) if j is not None]
+    from .drc_run import run_batch
+    n = run_batch(jobs, a.jobs, OUT / "drc_batch")
+    print(f"[time] grade cases: DRC of {n} new layouts of {len(jobs)} in {a.jobs} kit runs, "
+          f"{time.time() - t0:.1f} s", flush=True)
     with ProcessPoolExecutor(max_workers=a.jobs) as ex:
         futs = {ex.submit(run_case, n): n for n in names}
         for i, f in enumerate(as_completed(futs), 1):

@@ -39,6 +39,14 @@ class Context:
         return p if p.is_file() else build_cell(cell)
 
     # -- DRC: the cell alone and in the abutment array, one kit run, in the background
+    def drc_layout(self) -> Path:
+        """Write the DRC layout (the cell alone and in the abutment array) into the run folder;
+        zistack.grade.cases checks many at once (drc_run.run_batch) before grading them."""
+        from . import drc_run
+        tap = self.reference_gds("zs_tap") if self.sub.ref.tapless else None
+        return drc_run.drc_layout(self.gds, self.sub.cell, self.dir / "drc_array.gds", tap,
+                                  self.sub.ref.tapless)
+
     def _run_drc(self):
         from . import drc_run
         t0 = time.monotonic()

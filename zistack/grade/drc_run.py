@@ -10,17 +10,34 @@ pair lies on the two offending shapes) say whether the cell stood alone or besid
 neighbour, and the marker is mapped back into the submitted cell's coordinates.
 
 `drc_layout` is the grader's only use of the array builder (zistack.verify.abut).
+
+The violations of a DRC layout are kept by its structure digest (every cell's shapes and
+instances, structure_digest) in build/grade/drc/<digest>.json: grading the same drawing again
+reads them. `run_batch` fills that store for many DRC layouts at once (zistack.grade.cases:
+every case of a run): they are placed side by side, BATCH_GAP apart, their cells renamed
+apart, in a few kit runs instead of one each (a run's fixed cost is most of a small cell's
+DRC), and each layout's violations are read from its part of the report as from a run of its
+own: its cells by their own names, markers in its own frame.
 """
+import hashlib
+import json
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
 import klayout.rdb as rdb
 
+from .. import BUILD, files, kit
 from ..rules import R
 from ..verify.abut import build_abutment_gds
 from ..verify.drc import run_drc
+
+STORE = BUILD / "grade" / "drc"
+BATCH_GAP = 50.0        # µm between the DRC layouts of a batch: no rule reaches across
+BATCH_TOP = "zs_grade_batch"
 
 TOP = "zs_grade"
 ALONE_GAP = 20.0        # µm between the lone cell and the array: no interaction
@@ -232,13 +249,15 @@ def _placed(box: db.DBox, edges: list, insts: list, cell: str, owners: Owners):
     return f"{head}, beside {', '.join(parts)}{gap}", local
 
 
-def attribute(report: Path, layout_path: Path, cell: str) -> list:
-    """Distinct violations of the kit's .lyrdb, each placed (see the module doc)."""
+def attribute(report: Path, layout_path: Path, cell: str, part: "Part | None" = None) -> list:
+    """Distinct violations of the kit's .lyrdb, each placed (see the module doc). With `part`,
+    the report is a batch's (run_batch) and only that part's items are read, as its own."""
     rep = rdb.ReportDatabase("")
     rep.load(str(report))
     insts = instances(layout_path, cell)
     inner = _inner(layout_path, cell)
     owners = Owners(layout_path, insts)
+    prefix = part.prefix if part else ""
     out, seen = [], set()
     for item in rep.each_item():
         cat = rep.category_by_id(item.category_id())
@@ -250,20 +269,30 @@ def attribute(report: Path, layout_path: Path, cell: str) -> list:
         box = db.DBox()
         for g in boxes:
             box += g
+        if part:
+            if cname.startswith(prefix):
+                cname = cname[len(prefix):]
+            elif cname == BATCH_TOP and boxes and part.frame.contains(box.center()):
+                # in the batch's top, over this part: into the part's frame
+                back = db.DTrans(-part.offset)
+                cname, box = TOP, box.transformed(back)
+                edges = [e.transformed(back) for e in edges]
+            else:
+                continue
         if cname == cell:
             where, local = "in the cell itself (wherever it stands)", (box if boxes else None)
         elif cname in inner:
             where = f"in the cell itself (in its subcell {cname}, wherever it stands)"
-            local = _up(rep, item.cell_id(), box, cell) if boxes else None
+            local = _up(rep, item.cell_id(), box, prefix + cell) if boxes else None
         elif not boxes:
             where, local = f"in {cname}", None
         else:
-            top_box = box if cname == TOP else _up(rep, item.cell_id(), box)
+            top_box = box if cname == TOP else _up(rep, item.cell_id(), box, prefix + TOP)
             if top_box is None:
                 where, local = f"in {cname}", None
             else:
                 if cname != TOP:
-                    edges = [e for e in (_up(rep, item.cell_id(), e) for e in edges) if e]
+                    edges = [e for e in (_up(rep, item.cell_id(), e, prefix + TOP) for e in edges) if e]
                 where, local = _placed(top_box, edges, insts, cell, owners)
         key = (cat.name(), where, None if local is None else
                tuple(round(v, 3) for v in (local.left, local.bottom, local.right, local.top)))
@@ -274,14 +303,125 @@ def attribute(report: Path, layout_path: Path, cell: str) -> list:
     return sorted(out, key=lambda v: (v.rule, v.where, v.line()))
 
 
+@lru_cache(maxsize=1)
+def _checker_stamp() -> str:
+    """What else a stored result depends on: the kit's DRC decks (by name, size and
+    modification time) and the code that runs and reads them."""
+    h = hashlib.sha256()
+    decks = kit.kit_root() / "libs.tech/klayout/tech/drc"
+    for f in sorted(decks.rglob("*")):
+        if f.is_file():
+            st = f.stat()
+            h.update(f"{f.relative_to(decks)} {st.st_size} {st.st_mtime_ns}\n".encode())
+    for src in (Path(__file__), Path(run_drc.__code__.co_filename)):
+        h.update(src.read_bytes())
+    return h.hexdigest()
+
+
+def structure_digest(path: Path) -> str:
+    """Digest of a layout's structure: every cell by name, its shapes per layer and its
+    instances (the GDS bytes carry write times), with _checker_stamp(). Equal digests, equal
+    DRC input, deck and attribution."""
+    ly = db.Layout()
+    ly.read(str(path))
+    h = hashlib.sha256(_checker_stamp().encode())
+    for c in sorted(ly.each_cell(), key=lambda c: c.name):
+        h.update(f"cell {c.name}\n".encode())
+        for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+            items = sorted(str(sh.polygon) if not sh.is_text() else str(sh.text)
+                           for sh in c.shapes(li).each())
+            if items:
+                h.update(f"{ly.get_info(li)}:{len(items)}\n".encode() + "\n".join(items).encode())
+        insts = sorted(f"{ly.cell(i.cell_index).name} {i.cplx_trans} {i.na} {i.nb} {i.a} {i.b}"
+                       for i in c.each_inst())
+        h.update("\n".join(insts).encode() + b"\n")
+    return h.hexdigest()
+
+
+def _stored(digest: str) -> list | None:
+    p = STORE / f"{digest}.json"
+    if not p.is_file():
+        return None
+    return [Violation(v["rule"], v["text"], v["where"], None if v["box"] is None else db.DBox(*v["box"]))
+            for v in json.loads(p.read_text())["violations"]]
+
+
+def _store(digest: str, viols: list) -> None:
+    STORE.mkdir(parents=True, exist_ok=True)
+    rows = [{"rule": v.rule, "text": v.text, "where": v.where,
+             "box": None if v.box is None else [v.box.left, v.box.bottom, v.box.right, v.box.top]}
+            for v in viols]
+    files.write_text(STORE / f"{digest}.json", json.dumps({"violations": rows}, indent=1) + "\n")
+
+
 def run(gds: Path, cell: str, run_dir: Path, tap_gds: Path | None = None,
         tapless: bool = False) -> list:
-    """Kit DRC of `cell` alone and abutted: the list of placed violations ([] if clean)."""
+    """Kit DRC of `cell` alone and abutted: the list of placed violations ([] if clean), read
+    from the store when this DRC layout was checked before."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     layout = drc_layout(gds, cell, run_dir / "drc_array.gds", tap_gds, tapless)
+    digest = structure_digest(layout)
+    known = _stored(digest)
+    if known is not None:
+        return known
     res = run_drc(layout, TOP, run_dir / "drc", threads=DRC_THREADS)
-    return attribute(res.report, layout, cell) if not res.clean else []
+    viols = attribute(res.report, layout, cell) if not res.clean else []
+    _store(digest, viols)
+    return viols
+
+
+@dataclass(frozen=True)
+class Part:
+    """One DRC layout in a batch: its cells' prefix and where its frame stands in the batch."""
+    prefix: str
+    offset: db.DVector
+    frame: db.DBox       # its bounding box in the batch's frame, BATCH_GAP / 2 around
+
+
+def run_batch(jobs: list, chunks: int, run_dir: Path) -> int:
+    """Fill the store for every (drc layout, cell) of `jobs` not yet in it: the layouts side by
+    side in `chunks` kit runs (run in parallel). Returns how many layouts were checked."""
+    todo, seen = [], set()
+    for layout, cell in jobs:
+        d = structure_digest(layout)
+        if d not in seen and _stored(d) is None:
+            todo.append((Path(layout), cell, d))
+            seen.add(d)
+    if not todo:
+        return 0
+    groups = [todo[k::chunks] for k in range(min(chunks, len(todo)))]
+
+    def one(k: int, group: list) -> None:
+        out_dir = Path(run_dir) / f"batch{k}"
+        out_dir.mkdir(parents=True, exist_ok=True)
+        batch = db.Layout()
+        batch.dbu = 0.001
+        top = batch.create_cell(BATCH_TOP)
+        parts, x = [], 0.0
+        for j, (layout, cell, _) in enumerate(group):
+            ly = db.Layout()
+            ly.read(str(layout))
+            prefix = f"j{j}__"
+            for c in list(ly.each_cell()):
+                c.name = prefix + c.name
+            src = ly.cell(prefix + TOP)
+            bb = src.dbbox()
+            off = db.DVector(x - bb.left, -bb.bottom)
+            tgt = batch.create_cell(src.name)
+            tgt.copy_tree(src)
+            top.insert(db.DCellInstArray(tgt.cell_index(), db.DTrans(off)))
+            parts.append(Part(prefix, off, bb.moved(off).enlarged(BATCH_GAP / 2, BATCH_GAP / 2)))
+            x += bb.width() + BATCH_GAP
+        gds = out_dir / "batch.gds"
+        batch.write(str(gds))
+        res = run_drc(gds, BATCH_TOP, out_dir / "drc", threads=DRC_THREADS)
+        for (layout, cell, d), part in zip(group, parts):
+            _store(d, attribute(res.report, layout, cell, part) if not res.clean else [])
+
+    with ThreadPoolExecutor(max_workers=len(groups)) as ex:
+        list(ex.map(lambda kg: one(*kg), enumerate(groups)))
+    return len(todo)
 
 
 def summary(viols: list) -> str:
