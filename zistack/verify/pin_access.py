@@ -10,8 +10,9 @@ R180 in the mirrored row above; double-height cells R0, MY, MX, R180 on a row pa
 every x position modulo the Metal2 track pitch (the site is 0.48 µm, the Metal2 pitch
 0.42 µm, so seven positions), with every signal pin on a net of its own. The platform's
 make_tracks.tcl lays the tracks, and `pin_access` runs with the block flow's routing layers
-(Metal2 .. Metal5). A pin fails when OpenROAD reports no access point for it (DRT-0073) or
-when, after the step, an instance terminal holds no preferred access point. Exit 0: every
+(Metal2 .. Metal5), asked for MIN_ACCESS_POINTS per pin (see there). A pin fails when
+OpenROAD reports no access point for it (DRT-0073) or when, after the step, an instance
+terminal holds no preferred access point. Exit 0: every
 pin reachable; 1: a pin without access (each named as CELL/PIN, with the placements
 that lack it); 2: bad input or a tool missing.
 """
@@ -32,6 +33,12 @@ from ..views.lef import generate
 
 ORIENTS_ONE = (("R0", 0), ("MY", 0), ("MX", 1), ("R180", 1))   # (orientation, row parity)
 SHIFTS = 7            # site x positions modulo the Metal2 pitch: lcm(0.48, 0.42) = 7 sites
+# pin_access stops looking for more kinds of access point once a pin has this many; the flow's
+# default (3) looks further. One asks the check's question with less work (zs_txstc_4: 217
+# against 301 CPU-seconds): a pin with no access point has none either way (DRT-0073 is raised
+# only for none), and the points found here are the first of those the default finds, so the
+# access patterns are chosen from fewer points: a placement can only be harder to pass here.
+MIN_ACCESS_POINTS = 1
 NO_ACCESS = re.compile(r"DRT-0073\] No access point for (\S+)/(\S+) \((\S+)\)")
 REPORT = re.compile(r"^ZSPA (\S+) (\S+) (\S+) (\d+)$", re.M)
 
@@ -128,7 +135,7 @@ proc zs_place {{name x y orient}} {{
 {place}
 set_routing_layers -signal Metal2-Metal5
 set_thread_count {threads}
-set rc [catch {{pin_access}} msg]
+set rc [catch {{pin_access -min_access_points {MIN_ACCESS_POINTS}}} msg]
 puts "ZSPA_RC $rc $msg"
 foreach inst [$block getInsts] {{
     foreach it [$inst getITerms] {{
