@@ -41,6 +41,25 @@ def geometry_digest(path, cell: str) -> str:
     return h.hexdigest()
 
 
+def structure_digest(path) -> str:
+    """Digest of a layout's whole structure: every cell by name, its shapes per layer and its
+    instances (the GDS bytes carry write times). Equal digests, equal input for any check."""
+    ly = kdb.Layout()
+    ly.read(str(path))
+    h = hashlib.sha256()
+    for c in sorted(ly.each_cell(), key=lambda c: c.name):
+        h.update(f"cell {c.name}\n".encode())
+        for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+            items = sorted(str(sh.polygon) if not sh.is_text() else str(sh.text)
+                           for sh in c.shapes(li).each())
+            if items:
+                h.update(f"{ly.get_info(li)}:{len(items)}\n".encode() + "\n".join(items).encode())
+        insts = sorted(f"{ly.cell(i.cell_index).name} {i.cplx_trans} {i.na} {i.nb} {i.a} {i.b}"
+                       for i in c.each_inst())
+        h.update("\n".join(insts).encode() + b"\n")
+    return h.hexdigest()
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*", help="cell names (default: all)")

@@ -31,6 +31,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from .. import BUILD, files, kit
+from ..build import structure_digest as layout_structure
 from ..rules import R
 from ..verify.abut import build_abutment_gds
 from ..verify.drc import run_drc
@@ -319,23 +320,9 @@ def _checker_stamp() -> str:
 
 
 def structure_digest(path: Path) -> str:
-    """Digest of a layout's structure: every cell by name, its shapes per layer and its
-    instances (the GDS bytes carry write times), with _checker_stamp(). Equal digests, equal
-    DRC input, deck and attribution."""
-    ly = db.Layout()
-    ly.read(str(path))
-    h = hashlib.sha256(_checker_stamp().encode())
-    for c in sorted(ly.each_cell(), key=lambda c: c.name):
-        h.update(f"cell {c.name}\n".encode())
-        for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
-            items = sorted(str(sh.polygon) if not sh.is_text() else str(sh.text)
-                           for sh in c.shapes(li).each())
-            if items:
-                h.update(f"{ly.get_info(li)}:{len(items)}\n".encode() + "\n".join(items).encode())
-        insts = sorted(f"{ly.cell(i.cell_index).name} {i.cplx_trans} {i.na} {i.nb} {i.a} {i.b}"
-                       for i in c.each_inst())
-        h.update("\n".join(insts).encode() + b"\n")
-    return h.hexdigest()
+    """The DRC layout's structure (zistack.build.structure_digest) with _checker_stamp(): equal
+    digests, equal DRC input, deck and attribution."""
+    return hashlib.sha256((_checker_stamp() + layout_structure(path)).encode()).hexdigest()
 
 
 def _stored(digest: str) -> list | None:

@@ -10,19 +10,30 @@ run_lvs.py exits 0 even on a mismatch, so the verdict is read from text, twice:
      or "ERROR : Netlists don't match" (written by sg13g2.lvs).
 Both must say PASS for a pass; a missing or contradictory verdict raises VerifyError.
 On FAIL, `reason` lists the unmatched circuits/devices/nets/pins from the .lvsdb.
+Results are kept by content in build/lvs_store/<digest>/ (the layout's structure,
+zistack.build.structure_digest; the top cell; the CDL; the kit's LVS deck files and this code):
+the same layout against the same schematic is not run again (make lvs, the grader on a
+reference, the tests), its verdict, reason, extracted netlist and .lvsdb are copied into the
+run folder as a run would leave them.
 
 CLI: python -m zistack.verify.lvs GDS TOPCELL CDL RUN_DIR   (exit 1 on mismatch, 2 on error)
 """
+import hashlib
+import json
 import re
 import sys
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
 
-from .. import kit
+from .. import BUILD, files, kit
+from ..build import structure_digest
 from . import VerifyError
 from ._proc import check_cell, clear, run_logged
+
+STORE = BUILD / "lvs_store"
 
 OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*Comparison mode: (PASS|FAIL)\b")
 DECK_PASS = "Congratulations! Netlists match."
@@ -74,6 +85,42 @@ def mismatch_reason(lvsdb: Path, limit: int = 8) -> str:
     return "; ".join(out) or "netlists differ (no detail in lvsdb)"
 
 
+@lru_cache(maxsize=1)
+def _checker_stamp() -> str:
+    h = hashlib.sha256(Path(__file__).read_bytes())
+    for f in sorted(kit.lvs_dir().rglob("*")):
+        if f.is_file():
+            st = f.stat()
+            h.update(f"{f.relative_to(kit.lvs_dir())} {st.st_size} {st.st_mtime_ns}\n".encode())
+    return h.hexdigest()
+
+
+def _key(gds: Path, topcell: str, cdl: Path) -> str:
+    h = hashlib.sha256(_checker_stamp().encode())
+    h.update(f"{structure_digest(gds)} {topcell}\n".encode() + cdl.read_bytes())
+    return h.hexdigest()
+
+
+def _from_store(key: str, run_dir: Path, stem: str) -> LvsResult | None:
+    d = STORE / key
+    if not (d / "result.json").is_file():
+        return None
+    r = json.loads((d / "result.json").read_text())
+    log, lvsdb, extracted = (run_dir / "lvs_run_stored.log", run_dir / f"{stem}.lvsdb",
+                             run_dir / f"{stem}_extracted.cir")
+    for src, dst in ((d / "run.log", log), (d / "deck.lvsdb", lvsdb), (d / "extracted.cir", extracted)):
+        files.write_bytes(dst, src.read_bytes())
+    return LvsResult(r["passed"], log, extracted, lvsdb, 0.0, r["reason"])
+
+
+def _to_store(key: str, res: LvsResult) -> None:
+    d = STORE / key
+    d.mkdir(parents=True, exist_ok=True)
+    for src, name in ((res.log, "run.log"), (res.lvsdb, "deck.lvsdb"), (res.extracted, "extracted.cir")):
+        files.write_bytes(d / name, Path(src).read_bytes())
+    files.write_text(d / "result.json", json.dumps({"passed": res.passed, "reason": res.reason}) + "\n")
+
+
 def run_lvs(gds: Path, topcell: str, cdl: Path, run_dir: Path) -> LvsResult:
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     check_cell(gds, topcell)
@@ -84,6 +131,10 @@ def run_lvs(gds: Path, topcell: str, cdl: Path, run_dir: Path) -> LvsResult:
     run_dir.mkdir(parents=True, exist_ok=True)
     stem = gds.stem
     clear(run_dir, ["lvs_run_*.log", f"{stem}.log", f"{stem}.lvsdb", f"{stem}_extracted.cir"])
+    key = _key(gds, topcell, cdl)
+    known = _from_store(key, run_dir, stem)
+    if known is not None:
+        return known
     console = run_dir / "run_lvs.console.log"
     cmd = [kit.kit_python(), str(kit.lvs_dir() / "run_lvs.py"), f"--layout={gds}",
            f"--netlist={cdl}", f"--topcell={topcell}", f"--run_dir={run_dir}"]
@@ -106,7 +157,9 @@ def run_lvs(gds: Path, topcell: str, cdl: Path, run_dir: Path) -> LvsResult:
     if not extracted.is_file() or not lvsdb.is_file():
         raise VerifyError(f"LVS wrote no {extracted.name} / {lvsdb.name}; see {console}")
     reason = "" if passed else mismatch_reason(lvsdb)
-    return LvsResult(passed, logs[0], extracted, lvsdb, secs, reason)
+    res = LvsResult(passed, logs[0], extracted, lvsdb, secs, reason)
+    _to_store(key, res)
+    return res
 
 
 def main(argv=None) -> int:
