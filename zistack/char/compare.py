@@ -7,8 +7,10 @@ and cell_fall at the middle of the kit's index grid (index_1[3], index_2[3] of s
 tables, which scale with the drive) within ±TOL of sg13g2_inv_N's, at typ and slow. `_0` is the
 thesis's minimum receiver, weaker on purpose: listed beside sg13g2_inv_1, not judged. Both sides
 are klayout-pex netlists (ours: build/pex/; the kit's: zistack.char.kitcells) on one bench
-(zistack.char.measure.timing_deck). Three grid points are shown: (index_1[k], index_2[k]) for
-k = 1, 3, 5. Output drive, shown beside the delay check and not judged: the delay's growth per
+(zistack.char.measure.timing_deck, every load of the grid per input transition: for our
+cells the very decks the Liberty runs, so its tables hold the same numbers and a regeneration
+reads them from the store, zistack.char.spice). Three grid points are shown: (index_1[k],
+index_2[k]) for k = 1, 3, 5. Output drive, shown beside the delay check and not judged: the delay's growth per
 load at the grid's middle transition, (d(index_2[5]) - d(index_2[1])) / (index_2[5] - index_2[1])
 in ns/pF (= kOhm), ours / twin. It tells the output stage's strength apart from the fixed delay
 of the stages in front of it (zs_lsdn_1's thick-oxide input stage; the isolation cells' gates,
@@ -60,14 +62,10 @@ def _decks(cells: list) -> tuple[dict, list]:
             pin = arcs(side)[0].pin if side in CELLS else "A"
             for ck in DELAY_CORNERS:
                 s_idx, l_idx = kit_grid(ref, ck)
-                for k in POINTS:
+                for k in POINTS:      # every load of the grid: for ours, the Liberty's deck
                     name = f"t_{side}_{ck}_{k}"
-                    decks[name] = timing_deck(side, ck, s_idx[k], [l_idx[k]], pin)
-                    plan.append((name, "t", side, ck, (k, s_idx[k], l_idx[k], pin)))
-                loads = [l_idx[i] for i in SLOPE]
-                name = f"s_{side}_{ck}"
-                decks[name] = timing_deck(side, ck, s_idx[MID], loads, pin)
-                plan.append((name, "s", side, ck, (s_idx[MID], loads, pin)))
+                    decks[name] = timing_deck(side, ck, s_idx[k], l_idx, pin)
+                    plan.append((name, "t", side, ck, (k, s_idx[k], l_idx, pin)))
         if side.startswith("sg13g2_fill") or (side in CELLS and not CELLS[side].has_devices):
             continue
         for ck in LEAK_CORNERS:
@@ -87,15 +85,15 @@ def measure(cells: list, workers: int | None = None) -> dict:
     for name, what, side, ck, info in plan:
         d = data.setdefault(side, {"timing": {}, "leak": {}})
         if what == "t":
-            k, s, load, pin = info
-            r = timing_parse(side, ck, s, [load], res[name], pin)[0]
-            d["timing"].setdefault(ck, {})[str(k)] = {"slew": s, "load": load, **r}
-        elif what == "s":
-            s, loads, pin = info
-            lo, hi = timing_parse(side, ck, s, loads, res[name], pin)
-            d.setdefault("drive", {})[ck] = {
-                "slew": s, "loads": loads,
-                **{tab: (hi[tab] - lo[tab]) / (loads[1] - loads[0]) for tab in ("cell_rise", "cell_fall")}}
+            k, s, loads, pin = info
+            rows = timing_parse(side, ck, s, loads, res[name], pin)
+            d["timing"].setdefault(ck, {})[str(k)] = {"slew": s, "load": loads[k], **rows[k]}
+            if k == MID:
+                i, j = SLOPE
+                lo, hi = rows[i], rows[j]
+                d.setdefault("drive", {})[ck] = {
+                    "slew": s, "loads": [loads[i], loads[j]],
+                    **{tab: (hi[tab] - lo[tab]) / (loads[j] - loads[i]) for tab in ("cell_rise", "cell_fall")}}
         else:
             d["leak"][ck] = [(st, p) for st, p, _ in leak_parse(side, res[name], ck)]
     return data

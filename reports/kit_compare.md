@@ -8,78 +8,78 @@ A cell `_N` (N ≥ 1) passes when cell_rise and cell_fall of its data arc at the
 
 | cell | twin | corner | table | ours ns | kit ns | ratio | verdict |
 |---|---|---|---|---|---|---|---|
-| zs_isohi_1 | sg13g2_inv_1 | typ | cell_rise | 0.3129 | 0.3330 | 0.940 | PASS |
-| zs_isohi_1 | sg13g2_inv_1 | typ | cell_fall | 0.2931 | 0.3014 | 0.972 | PASS |
-| zs_isohi_1 | sg13g2_inv_1 | slow | cell_rise | 0.4582 | 0.4481 | 1.023 | PASS |
-| zs_isohi_1 | sg13g2_inv_1 | slow | cell_fall | 0.4310 | 0.4068 | 1.059 | PASS |
-| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_rise | 0.3090 | 0.3330 | 0.928 | PASS |
-| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_fall | 0.2990 | 0.3014 | 0.992 | PASS |
-| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_rise | 0.4432 | 0.4481 | 0.989 | PASS |
-| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_fall | 0.4345 | 0.4068 | 1.068 | PASS |
-| zs_isolo_1 | sg13g2_inv_1 | typ | cell_rise | 0.3103 | 0.3330 | 0.932 | PASS |
-| zs_isolo_1 | sg13g2_inv_1 | typ | cell_fall | 0.2817 | 0.3014 | 0.935 | PASS |
-| zs_isolo_1 | sg13g2_inv_1 | slow | cell_rise | 0.4653 | 0.4481 | 1.038 | PASS |
-| zs_isolo_1 | sg13g2_inv_1 | slow | cell_fall | 0.4220 | 0.4068 | 1.037 | PASS |
-| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_rise | 0.5313 | 0.3330 | 1.595 | FAIL |
-| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_fall | 1.2895 | 0.3014 | 4.278 | FAIL |
-| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_rise | 1.0826 | 0.4481 | 2.416 | FAIL |
-| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_fall | 2.0570 | 0.4068 | 5.057 | FAIL |
-| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_rise | 0.3384 | 0.3330 | 1.016 | PASS |
-| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_fall | 0.2879 | 0.3014 | 0.955 | PASS |
-| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_rise | 0.4679 | 0.4481 | 1.044 | PASS |
-| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_fall | 0.3931 | 0.4068 | 0.966 | PASS |
-| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_rise | 0.3322 | 0.3330 | 0.997 | PASS |
-| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_fall | 0.2948 | 0.3014 | 0.978 | PASS |
-| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_rise | 0.4729 | 0.4481 | 1.055 | PASS |
-| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_fall | 0.4176 | 0.4068 | 1.027 | PASS |
-| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_rise | 0.3328 | 0.3330 | 0.999 | PASS |
-| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_fall | 0.3014 | 0.3014 | 1.000 | PASS |
-| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_rise | 0.4479 | 0.4481 | 0.999 | PASS |
-| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_fall | 0.4067 | 0.4068 | 1.000 | PASS |
-| zs_rxinv_8 | sg13g2_inv_8 | typ | cell_rise | 0.3321 | 0.3323 | 0.999 | PASS |
-| zs_rxinv_8 | sg13g2_inv_8 | typ | cell_fall | 0.3004 | 0.3006 | 0.999 | PASS |
-| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_rise | 0.4461 | 0.4466 | 0.999 | PASS |
-| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_fall | 0.4050 | 0.4053 | 0.999 | PASS |
-| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_rise | 0.3371 | 0.3330 | 1.012 | PASS |
-| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_fall | 0.2867 | 0.3014 | 0.951 | PASS |
-| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_rise | 0.4662 | 0.4481 | 1.040 | PASS |
-| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_fall | 0.3912 | 0.4068 | 0.962 | PASS |
-| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_rise | 0.3380 | 0.3330 | 1.015 | PASS |
-| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_fall | 0.2877 | 0.3014 | 0.955 | PASS |
-| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_rise | 0.4679 | 0.4481 | 1.044 | PASS |
-| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_fall | 0.3929 | 0.4068 | 0.966 | PASS |
-| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_rise | 0.3221 | 0.3324 | 0.969 | PASS |
-| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_fall | 0.2993 | 0.3006 | 0.996 | PASS |
-| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_rise | 0.4423 | 0.4465 | 0.991 | PASS |
-| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_fall | 0.4175 | 0.4053 | 1.030 | PASS |
-| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_rise | 0.3231 | 0.3324 | 0.972 | PASS |
-| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_fall | 0.2939 | 0.3006 | 0.978 | PASS |
-| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_rise | 0.4594 | 0.4465 | 1.029 | PASS |
-| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_fall | 0.4194 | 0.4053 | 1.035 | PASS |
-| zs_txinv_2 | sg13g2_inv_2 | typ | cell_rise | 0.3319 | 0.3324 | 0.999 | PASS |
-| zs_txinv_2 | sg13g2_inv_2 | typ | cell_fall | 0.3004 | 0.3006 | 0.999 | PASS |
-| zs_txinv_2 | sg13g2_inv_2 | slow | cell_rise | 0.4457 | 0.4465 | 0.998 | PASS |
-| zs_txinv_2 | sg13g2_inv_2 | slow | cell_fall | 0.4050 | 0.4053 | 0.999 | PASS |
-| zs_txinv_4 | sg13g2_inv_4 | typ | cell_rise | 0.3320 | 0.3324 | 0.999 | PASS |
-| zs_txinv_4 | sg13g2_inv_4 | typ | cell_fall | 0.3004 | 0.3007 | 0.999 | PASS |
-| zs_txinv_4 | sg13g2_inv_4 | slow | cell_rise | 0.4460 | 0.4468 | 0.998 | PASS |
-| zs_txinv_4 | sg13g2_inv_4 | slow | cell_fall | 0.4050 | 0.4055 | 0.999 | PASS |
-| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_rise | 0.3214 | 0.3324 | 0.967 | PASS |
-| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_fall | 0.2981 | 0.3006 | 0.992 | PASS |
-| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_rise | 0.4415 | 0.4465 | 0.989 | PASS |
-| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_fall | 0.4156 | 0.4053 | 1.025 | PASS |
-| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_rise | 0.3223 | 0.3324 | 0.969 | PASS |
-| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_fall | 0.2987 | 0.3007 | 0.993 | PASS |
-| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_rise | 0.4432 | 0.4468 | 0.992 | PASS |
-| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_fall | 0.4167 | 0.4055 | 1.028 | PASS |
-| zs_txstc_2 | sg13g2_inv_2 | typ | cell_rise | 0.3255 | 0.3324 | 0.979 | PASS |
-| zs_txstc_2 | sg13g2_inv_2 | typ | cell_fall | 0.3017 | 0.3006 | 1.004 | PASS |
-| zs_txstc_2 | sg13g2_inv_2 | slow | cell_rise | 0.4485 | 0.4465 | 1.005 | PASS |
-| zs_txstc_2 | sg13g2_inv_2 | slow | cell_fall | 0.4215 | 0.4053 | 1.040 | PASS |
-| zs_txstc_4 | sg13g2_inv_4 | typ | cell_rise | 0.3273 | 0.3324 | 0.985 | PASS |
-| zs_txstc_4 | sg13g2_inv_4 | typ | cell_fall | 0.3035 | 0.3007 | 1.009 | PASS |
-| zs_txstc_4 | sg13g2_inv_4 | slow | cell_rise | 0.4513 | 0.4468 | 1.010 | PASS |
-| zs_txstc_4 | sg13g2_inv_4 | slow | cell_fall | 0.4251 | 0.4055 | 1.048 | PASS |
+| zs_isohi_1 | sg13g2_inv_1 | typ | cell_rise | 0.3130 | 0.3329 | 0.940 | PASS |
+| zs_isohi_1 | sg13g2_inv_1 | typ | cell_fall | 0.2929 | 0.3018 | 0.970 | PASS |
+| zs_isohi_1 | sg13g2_inv_1 | slow | cell_rise | 0.4582 | 0.4472 | 1.025 | PASS |
+| zs_isohi_1 | sg13g2_inv_1 | slow | cell_fall | 0.4301 | 0.4071 | 1.057 | PASS |
+| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_rise | 0.3089 | 0.3329 | 0.928 | PASS |
+| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_fall | 0.2989 | 0.3018 | 0.990 | PASS |
+| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_rise | 0.4426 | 0.4472 | 0.990 | PASS |
+| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_fall | 0.4340 | 0.4071 | 1.066 | PASS |
+| zs_isolo_1 | sg13g2_inv_1 | typ | cell_rise | 0.3104 | 0.3329 | 0.932 | PASS |
+| zs_isolo_1 | sg13g2_inv_1 | typ | cell_fall | 0.2815 | 0.3018 | 0.933 | PASS |
+| zs_isolo_1 | sg13g2_inv_1 | slow | cell_rise | 0.4648 | 0.4472 | 1.039 | PASS |
+| zs_isolo_1 | sg13g2_inv_1 | slow | cell_fall | 0.4213 | 0.4071 | 1.035 | PASS |
+| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_rise | 0.5310 | 0.3329 | 1.595 | FAIL |
+| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_fall | 1.2908 | 0.3018 | 4.277 | FAIL |
+| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_rise | 1.0824 | 0.4472 | 2.421 | FAIL |
+| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_fall | 2.0559 | 0.4071 | 5.050 | FAIL |
+| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_rise | 0.3381 | 0.3329 | 1.016 | PASS |
+| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_fall | 0.2879 | 0.3018 | 0.954 | PASS |
+| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_rise | 0.4674 | 0.4472 | 1.045 | PASS |
+| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_fall | 0.3937 | 0.4071 | 0.967 | PASS |
+| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_rise | 0.3320 | 0.3329 | 0.997 | PASS |
+| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_fall | 0.2946 | 0.3018 | 0.976 | PASS |
+| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_rise | 0.4725 | 0.4472 | 1.057 | PASS |
+| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_fall | 0.4170 | 0.4071 | 1.024 | PASS |
+| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_rise | 0.3329 | 0.3329 | 1.000 | PASS |
+| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_fall | 0.3018 | 0.3018 | 1.000 | PASS |
+| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_rise | 0.4471 | 0.4472 | 1.000 | PASS |
+| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_fall | 0.4071 | 0.4071 | 1.000 | PASS |
+| zs_rxinv_8 | sg13g2_inv_8 | typ | cell_rise | 0.3317 | 0.3320 | 0.999 | PASS |
+| zs_rxinv_8 | sg13g2_inv_8 | typ | cell_fall | 0.3008 | 0.3010 | 0.999 | PASS |
+| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_rise | 0.4452 | 0.4457 | 0.999 | PASS |
+| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_fall | 0.4054 | 0.4057 | 0.999 | PASS |
+| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_rise | 0.3370 | 0.3329 | 1.012 | PASS |
+| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_fall | 0.2868 | 0.3018 | 0.950 | PASS |
+| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_rise | 0.4657 | 0.4472 | 1.041 | PASS |
+| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_fall | 0.3919 | 0.4071 | 0.963 | PASS |
+| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_rise | 0.3380 | 0.3329 | 1.015 | PASS |
+| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_fall | 0.2877 | 0.3018 | 0.953 | PASS |
+| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_rise | 0.4672 | 0.4472 | 1.045 | PASS |
+| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_fall | 0.3935 | 0.4071 | 0.966 | PASS |
+| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_rise | 0.3218 | 0.3320 | 0.969 | PASS |
+| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_fall | 0.2992 | 0.3010 | 0.994 | PASS |
+| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_rise | 0.4421 | 0.4455 | 0.992 | PASS |
+| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_fall | 0.4169 | 0.4057 | 1.028 | PASS |
+| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_rise | 0.3230 | 0.3320 | 0.973 | PASS |
+| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_fall | 0.2941 | 0.3010 | 0.977 | PASS |
+| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_rise | 0.4585 | 0.4455 | 1.029 | PASS |
+| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_fall | 0.4192 | 0.4057 | 1.033 | PASS |
+| zs_txinv_2 | sg13g2_inv_2 | typ | cell_rise | 0.3317 | 0.3320 | 0.999 | PASS |
+| zs_txinv_2 | sg13g2_inv_2 | typ | cell_fall | 0.3009 | 0.3010 | 0.999 | PASS |
+| zs_txinv_2 | sg13g2_inv_2 | slow | cell_rise | 0.4452 | 0.4455 | 0.999 | PASS |
+| zs_txinv_2 | sg13g2_inv_2 | slow | cell_fall | 0.4054 | 0.4057 | 0.999 | PASS |
+| zs_txinv_4 | sg13g2_inv_4 | typ | cell_rise | 0.3317 | 0.3321 | 0.999 | PASS |
+| zs_txinv_4 | sg13g2_inv_4 | typ | cell_fall | 0.3008 | 0.3011 | 0.999 | PASS |
+| zs_txinv_4 | sg13g2_inv_4 | slow | cell_rise | 0.4452 | 0.4458 | 0.999 | PASS |
+| zs_txinv_4 | sg13g2_inv_4 | slow | cell_fall | 0.4054 | 0.4059 | 0.999 | PASS |
+| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_rise | 0.3210 | 0.3320 | 0.967 | PASS |
+| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_fall | 0.2980 | 0.3010 | 0.990 | PASS |
+| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_rise | 0.4410 | 0.4455 | 0.990 | PASS |
+| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_fall | 0.4150 | 0.4057 | 1.023 | PASS |
+| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_rise | 0.3219 | 0.3321 | 0.969 | PASS |
+| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_fall | 0.2987 | 0.3011 | 0.992 | PASS |
+| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_rise | 0.4425 | 0.4458 | 0.993 | PASS |
+| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_fall | 0.4165 | 0.4059 | 1.026 | PASS |
+| zs_txstc_2 | sg13g2_inv_2 | typ | cell_rise | 0.3254 | 0.3320 | 0.980 | PASS |
+| zs_txstc_2 | sg13g2_inv_2 | typ | cell_fall | 0.3020 | 0.3010 | 1.003 | PASS |
+| zs_txstc_2 | sg13g2_inv_2 | slow | cell_rise | 0.4481 | 0.4455 | 1.006 | PASS |
+| zs_txstc_2 | sg13g2_inv_2 | slow | cell_fall | 0.4220 | 0.4057 | 1.040 | PASS |
+| zs_txstc_4 | sg13g2_inv_4 | typ | cell_rise | 0.3271 | 0.3321 | 0.985 | PASS |
+| zs_txstc_4 | sg13g2_inv_4 | typ | cell_fall | 0.3034 | 0.3011 | 1.007 | PASS |
+| zs_txstc_4 | sg13g2_inv_4 | slow | cell_rise | 0.4508 | 0.4458 | 1.011 | PASS |
+| zs_txstc_4 | sg13g2_inv_4 | slow | cell_fall | 0.4246 | 0.4059 | 1.046 | PASS |
 
 68 of 72 PASS.
 
@@ -89,78 +89,78 @@ A cell `_N` (N ≥ 1) passes when cell_rise and cell_fall of its data arc at the
 
 | cell | twin | corner | table | ours ns/pF | kit ns/pF | ratio |
 |---|---|---|---|---|---|---|
-| zs_isohi_1 | sg13g2_inv_1 | typ | cell_rise | 2.501 | 2.831 | 0.883 |
-| zs_isohi_1 | sg13g2_inv_1 | typ | cell_fall | 1.687 | 2.293 | 0.736 |
-| zs_isohi_1 | sg13g2_inv_1 | slow | cell_rise | 3.924 | 4.324 | 0.907 |
-| zs_isohi_1 | sg13g2_inv_1 | slow | cell_fall | 2.780 | 3.684 | 0.755 |
-| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_rise | 1.380 | 2.831 | 0.488 |
-| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_fall | 1.191 | 2.293 | 0.519 |
-| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_rise | 2.159 | 4.324 | 0.499 |
-| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_fall | 1.947 | 3.684 | 0.529 |
-| zs_isolo_1 | sg13g2_inv_1 | typ | cell_rise | 2.778 | 2.831 | 0.981 |
-| zs_isolo_1 | sg13g2_inv_1 | typ | cell_fall | 1.875 | 2.293 | 0.818 |
-| zs_isolo_1 | sg13g2_inv_1 | slow | cell_rise | 4.377 | 4.324 | 1.012 |
-| zs_isolo_1 | sg13g2_inv_1 | slow | cell_fall | 3.163 | 3.684 | 0.859 |
-| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_rise | 2.944 | 2.831 | 1.040 |
-| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_fall | 2.893 | 2.293 | 1.262 |
-| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_rise | 4.750 | 4.324 | 1.099 |
-| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_fall | 4.801 | 3.684 | 1.303 |
-| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_rise | 3.104 | 2.831 | 1.096 |
-| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_fall | 2.278 | 2.293 | 0.994 |
-| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_rise | 4.793 | 4.324 | 1.108 |
-| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_fall | 3.631 | 3.684 | 0.986 |
-| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_rise | 2.928 | 2.831 | 1.034 |
-| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_fall | 2.240 | 2.293 | 0.977 |
-| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_rise | 4.538 | 4.324 | 1.050 |
-| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_fall | 3.626 | 3.684 | 0.984 |
-| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_rise | 2.831 | 2.831 | 1.000 |
-| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_fall | 2.293 | 2.293 | 1.000 |
-| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_rise | 4.324 | 4.324 | 1.000 |
-| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_fall | 3.684 | 3.684 | 1.000 |
+| zs_isohi_1 | sg13g2_inv_1 | typ | cell_rise | 2.497 | 2.828 | 0.883 |
+| zs_isohi_1 | sg13g2_inv_1 | typ | cell_fall | 1.687 | 2.290 | 0.737 |
+| zs_isohi_1 | sg13g2_inv_1 | slow | cell_rise | 3.919 | 4.322 | 0.907 |
+| zs_isohi_1 | sg13g2_inv_1 | slow | cell_fall | 2.779 | 3.680 | 0.755 |
+| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_rise | 1.381 | 2.828 | 0.488 |
+| zs_isolatch_1 | sg13g2_inv_1 | typ | cell_fall | 1.190 | 2.290 | 0.520 |
+| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_rise | 2.157 | 4.322 | 0.499 |
+| zs_isolatch_1 | sg13g2_inv_1 | slow | cell_fall | 1.945 | 3.680 | 0.529 |
+| zs_isolo_1 | sg13g2_inv_1 | typ | cell_rise | 2.778 | 2.828 | 0.982 |
+| zs_isolo_1 | sg13g2_inv_1 | typ | cell_fall | 1.875 | 2.290 | 0.819 |
+| zs_isolo_1 | sg13g2_inv_1 | slow | cell_rise | 4.374 | 4.322 | 1.012 |
+| zs_isolo_1 | sg13g2_inv_1 | slow | cell_fall | 3.160 | 3.680 | 0.859 |
+| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_rise | 2.945 | 2.828 | 1.041 |
+| zs_lsdn_1 | sg13g2_inv_1 | typ | cell_fall | 2.893 | 2.290 | 1.264 |
+| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_rise | 4.749 | 4.322 | 1.099 |
+| zs_lsdn_1 | sg13g2_inv_1 | slow | cell_fall | 4.801 | 3.680 | 1.305 |
+| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_rise | 3.102 | 2.828 | 1.097 |
+| zs_rxcc1_1 | sg13g2_inv_1 | typ | cell_fall | 2.279 | 2.290 | 0.995 |
+| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_rise | 4.790 | 4.322 | 1.108 |
+| zs_rxcc1_1 | sg13g2_inv_1 | slow | cell_fall | 3.630 | 3.680 | 0.987 |
+| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_rise | 2.928 | 2.828 | 1.035 |
+| zs_rxcc2_1 | sg13g2_inv_1 | typ | cell_fall | 2.240 | 2.290 | 0.978 |
+| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_rise | 4.539 | 4.322 | 1.050 |
+| zs_rxcc2_1 | sg13g2_inv_1 | slow | cell_fall | 3.623 | 3.680 | 0.985 |
+| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_rise | 2.828 | 2.828 | 1.000 |
+| zs_rxinv_1 | sg13g2_inv_1 | typ | cell_fall | 2.290 | 2.290 | 1.000 |
+| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_rise | 4.326 | 4.322 | 1.001 |
+| zs_rxinv_1 | sg13g2_inv_1 | slow | cell_fall | 3.680 | 3.680 | 1.000 |
 | zs_rxinv_8 | sg13g2_inv_8 | typ | cell_rise | 0.354 | 0.354 | 1.000 |
-| zs_rxinv_8 | sg13g2_inv_8 | typ | cell_fall | 0.287 | 0.287 | 1.000 |
-| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_rise | 0.541 | 0.541 | 1.001 |
-| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_fall | 0.461 | 0.461 | 1.000 |
-| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_rise | 3.102 | 2.831 | 1.096 |
-| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_fall | 2.275 | 2.293 | 0.992 |
-| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_rise | 4.793 | 4.324 | 1.108 |
-| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_fall | 3.625 | 3.684 | 0.984 |
-| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_rise | 3.103 | 2.831 | 1.096 |
-| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_fall | 2.278 | 2.293 | 0.994 |
-| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_rise | 4.793 | 4.324 | 1.108 |
-| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_fall | 3.631 | 3.684 | 0.986 |
-| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_rise | 1.408 | 1.417 | 0.994 |
-| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_fall | 1.186 | 1.147 | 1.034 |
-| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_rise | 2.165 | 2.163 | 1.001 |
-| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_fall | 1.929 | 1.841 | 1.047 |
-| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_rise | 1.365 | 1.417 | 0.963 |
-| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_fall | 1.080 | 1.147 | 0.941 |
-| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_rise | 2.111 | 2.163 | 0.976 |
-| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_fall | 1.763 | 1.841 | 0.957 |
-| zs_txinv_2 | sg13g2_inv_2 | typ | cell_rise | 1.417 | 1.417 | 1.000 |
-| zs_txinv_2 | sg13g2_inv_2 | typ | cell_fall | 1.148 | 1.147 | 1.000 |
-| zs_txinv_2 | sg13g2_inv_2 | slow | cell_rise | 2.162 | 2.163 | 1.000 |
-| zs_txinv_2 | sg13g2_inv_2 | slow | cell_fall | 1.842 | 1.841 | 1.000 |
-| zs_txinv_4 | sg13g2_inv_4 | typ | cell_rise | 0.709 | 0.709 | 1.000 |
-| zs_txinv_4 | sg13g2_inv_4 | typ | cell_fall | 0.574 | 0.573 | 1.001 |
-| zs_txinv_4 | sg13g2_inv_4 | slow | cell_rise | 1.083 | 1.083 | 1.000 |
-| zs_txinv_4 | sg13g2_inv_4 | slow | cell_fall | 0.921 | 0.921 | 1.000 |
-| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_rise | 1.407 | 1.417 | 0.993 |
-| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_fall | 1.184 | 1.147 | 1.033 |
-| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_rise | 2.165 | 2.163 | 1.001 |
-| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_fall | 1.927 | 1.841 | 1.046 |
-| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_rise | 0.703 | 0.709 | 0.993 |
-| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_fall | 0.591 | 0.573 | 1.031 |
-| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_rise | 1.082 | 1.083 | 1.000 |
-| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_fall | 0.963 | 0.921 | 1.046 |
-| zs_txstc_2 | sg13g2_inv_2 | typ | cell_rise | 1.406 | 1.417 | 0.992 |
-| zs_txstc_2 | sg13g2_inv_2 | typ | cell_fall | 1.183 | 1.147 | 1.032 |
-| zs_txstc_2 | sg13g2_inv_2 | slow | cell_rise | 2.167 | 2.163 | 1.002 |
-| zs_txstc_2 | sg13g2_inv_2 | slow | cell_fall | 1.930 | 1.841 | 1.048 |
-| zs_txstc_4 | sg13g2_inv_4 | typ | cell_rise | 0.703 | 0.709 | 0.992 |
-| zs_txstc_4 | sg13g2_inv_4 | typ | cell_fall | 0.591 | 0.573 | 1.031 |
-| zs_txstc_4 | sg13g2_inv_4 | slow | cell_rise | 1.084 | 1.083 | 1.001 |
-| zs_txstc_4 | sg13g2_inv_4 | slow | cell_fall | 0.965 | 0.921 | 1.047 |
+| zs_rxinv_8 | sg13g2_inv_8 | typ | cell_fall | 0.286 | 0.286 | 1.000 |
+| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_rise | 0.541 | 0.541 | 1.000 |
+| zs_rxinv_8 | sg13g2_inv_8 | slow | cell_fall | 0.460 | 0.460 | 1.000 |
+| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_rise | 3.099 | 2.828 | 1.096 |
+| zs_rxlatch_1 | sg13g2_inv_1 | typ | cell_fall | 2.275 | 2.290 | 0.994 |
+| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_rise | 4.788 | 4.322 | 1.108 |
+| zs_rxlatch_1 | sg13g2_inv_1 | slow | cell_fall | 3.627 | 3.680 | 0.986 |
+| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_rise | 3.101 | 2.828 | 1.096 |
+| zs_rxstc_1 | sg13g2_inv_1 | typ | cell_fall | 2.279 | 2.290 | 0.995 |
+| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_rise | 4.788 | 4.322 | 1.108 |
+| zs_rxstc_1 | sg13g2_inv_1 | slow | cell_fall | 3.629 | 3.680 | 0.986 |
+| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_rise | 1.408 | 1.415 | 0.995 |
+| zs_txcc1_2 | sg13g2_inv_2 | typ | cell_fall | 1.186 | 1.146 | 1.035 |
+| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_rise | 2.165 | 2.162 | 1.001 |
+| zs_txcc1_2 | sg13g2_inv_2 | slow | cell_fall | 1.928 | 1.841 | 1.047 |
+| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_rise | 1.364 | 1.415 | 0.964 |
+| zs_txcc2_2 | sg13g2_inv_2 | typ | cell_fall | 1.079 | 1.146 | 0.942 |
+| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_rise | 2.112 | 2.162 | 0.976 |
+| zs_txcc2_2 | sg13g2_inv_2 | slow | cell_fall | 1.762 | 1.841 | 0.957 |
+| zs_txinv_2 | sg13g2_inv_2 | typ | cell_rise | 1.416 | 1.415 | 1.001 |
+| zs_txinv_2 | sg13g2_inv_2 | typ | cell_fall | 1.146 | 1.146 | 1.000 |
+| zs_txinv_2 | sg13g2_inv_2 | slow | cell_rise | 2.162 | 2.162 | 1.000 |
+| zs_txinv_2 | sg13g2_inv_2 | slow | cell_fall | 1.841 | 1.841 | 1.000 |
+| zs_txinv_4 | sg13g2_inv_4 | typ | cell_rise | 0.708 | 0.708 | 1.000 |
+| zs_txinv_4 | sg13g2_inv_4 | typ | cell_fall | 0.573 | 0.573 | 1.000 |
+| zs_txinv_4 | sg13g2_inv_4 | slow | cell_rise | 1.081 | 1.081 | 1.000 |
+| zs_txinv_4 | sg13g2_inv_4 | slow | cell_fall | 0.920 | 0.921 | 0.999 |
+| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_rise | 1.407 | 1.415 | 0.995 |
+| zs_txlatch_2 | sg13g2_inv_2 | typ | cell_fall | 1.184 | 1.146 | 1.033 |
+| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_rise | 2.164 | 2.162 | 1.001 |
+| zs_txlatch_2 | sg13g2_inv_2 | slow | cell_fall | 1.927 | 1.841 | 1.047 |
+| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_rise | 0.704 | 0.708 | 0.994 |
+| zs_txlatch_4 | sg13g2_inv_4 | typ | cell_fall | 0.592 | 0.573 | 1.033 |
+| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_rise | 1.082 | 1.081 | 1.001 |
+| zs_txlatch_4 | sg13g2_inv_4 | slow | cell_fall | 0.964 | 0.921 | 1.047 |
+| zs_txstc_2 | sg13g2_inv_2 | typ | cell_rise | 1.406 | 1.415 | 0.994 |
+| zs_txstc_2 | sg13g2_inv_2 | typ | cell_fall | 1.183 | 1.146 | 1.033 |
+| zs_txstc_2 | sg13g2_inv_2 | slow | cell_rise | 2.166 | 2.162 | 1.001 |
+| zs_txstc_2 | sg13g2_inv_2 | slow | cell_fall | 1.928 | 1.841 | 1.048 |
+| zs_txstc_4 | sg13g2_inv_4 | typ | cell_rise | 0.703 | 0.708 | 0.993 |
+| zs_txstc_4 | sg13g2_inv_4 | typ | cell_fall | 0.591 | 0.573 | 1.032 |
+| zs_txstc_4 | sg13g2_inv_4 | slow | cell_rise | 1.083 | 1.081 | 1.002 |
+| zs_txstc_4 | sg13g2_inv_4 | slow | cell_fall | 0.965 | 0.921 | 1.048 |
 
 ## Area, input capacitance, delay and transition at three grid points
 
@@ -169,158 +169,158 @@ Grid point k = (input transition index_1[k] ns, load index_2[k] pF) of the twin'
 | cell | twin | area µm² | kit | ratio | Cin fF | kit | ratio |
 |---|---|---|---|---|---|---|---|
 | zs_fill_1 | sg13g2_fill_1 | 1.814 | 1.814 | 1.00 | - | - | - |
-| zs_isohi_1 | sg13g2_inv_1 | 10.886 | 5.443 | 2.00 | 4.26 | 4.11 | 1.04 |
-| zs_isolatch_1 | sg13g2_inv_1 | 32.659 | 5.443 | 6.00 | 8.15 | 4.11 | 1.98 |
-| zs_isolo_1 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 5.49 | 4.11 | 1.34 |
-| zs_lsdn_1 | sg13g2_inv_1 | 23.587 | 5.443 | 4.33 | 2.33 | 4.11 | 0.57 |
-| zs_rxcc1_1 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 7.64 | 4.11 | 1.86 |
-| zs_rxcc2_1 | sg13g2_inv_1 | 16.330 | 5.443 | 3.00 | 8.11 | 4.11 | 1.98 |
-| zs_rxinv_0 | sg13g2_inv_1 | 5.443 | 5.443 | 1.00 | 2.04 | 4.11 | 0.50 |
-| zs_rxinv_1 | sg13g2_inv_1 | 5.443 | 5.443 | 1.00 | 4.08 | 4.11 | 0.99 |
-| zs_rxinv_8 | sg13g2_inv_8 | 18.144 | 18.144 | 1.00 | 31.68 | 32.15 | 0.99 |
-| zs_rxlatch_0 | sg13g2_inv_1 | 9.072 | 5.443 | 1.67 | 2.07 | 4.11 | 0.50 |
-| zs_rxlatch_1 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 7.66 | 4.11 | 1.87 |
-| zs_rxstc_0 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 2.07 | 4.11 | 0.50 |
-| zs_rxstc_1 | sg13g2_inv_1 | 27.216 | 5.443 | 5.00 | 7.62 | 4.11 | 1.86 |
+| zs_isohi_1 | sg13g2_inv_1 | 10.886 | 5.443 | 2.00 | 4.25 | 4.08 | 1.04 |
+| zs_isolatch_1 | sg13g2_inv_1 | 32.659 | 5.443 | 6.00 | 8.15 | 4.08 | 2.00 |
+| zs_isolo_1 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 5.47 | 4.08 | 1.34 |
+| zs_lsdn_1 | sg13g2_inv_1 | 23.587 | 5.443 | 4.33 | 2.32 | 4.08 | 0.57 |
+| zs_rxcc1_1 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 7.63 | 4.08 | 1.87 |
+| zs_rxcc2_1 | sg13g2_inv_1 | 16.330 | 5.443 | 3.00 | 8.10 | 4.08 | 1.98 |
+| zs_rxinv_0 | sg13g2_inv_1 | 5.443 | 5.443 | 1.00 | 2.04 | 4.08 | 0.50 |
+| zs_rxinv_1 | sg13g2_inv_1 | 5.443 | 5.443 | 1.00 | 4.06 | 4.08 | 0.99 |
+| zs_rxinv_8 | sg13g2_inv_8 | 18.144 | 18.144 | 1.00 | 31.53 | 32.04 | 0.98 |
+| zs_rxlatch_0 | sg13g2_inv_1 | 9.072 | 5.443 | 1.67 | 2.07 | 4.08 | 0.51 |
+| zs_rxlatch_1 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 7.65 | 4.08 | 1.87 |
+| zs_rxstc_0 | sg13g2_inv_1 | 14.515 | 5.443 | 2.67 | 2.07 | 4.08 | 0.51 |
+| zs_rxstc_1 | sg13g2_inv_1 | 27.216 | 5.443 | 5.00 | 7.62 | 4.08 | 1.87 |
 | zs_tiehi | sg13g2_tiehi | 5.443 | 7.258 | 0.75 | - | - | - |
 | zs_tielo | sg13g2_tielo | 5.443 | 7.258 | 0.75 | - | - | - |
-| zs_txcc1_2 | sg13g2_inv_2 | 39.917 | 7.258 | 5.50 | 18.53 | 8.06 | 2.30 |
-| zs_txcc2_2 | sg13g2_inv_2 | 43.546 | 7.258 | 6.00 | 20.11 | 8.06 | 2.50 |
-| zs_txinv_2 | sg13g2_inv_2 | 7.258 | 7.258 | 1.00 | 7.99 | 8.06 | 0.99 |
-| zs_txinv_4 | sg13g2_inv_4 | 10.886 | 10.886 | 1.00 | 15.86 | 16.18 | 0.98 |
-| zs_txlatch_2 | sg13g2_inv_2 | 39.917 | 7.258 | 5.50 | 18.43 | 8.06 | 2.29 |
-| zs_txlatch_4 | sg13g2_inv_4 | 76.205 | 10.886 | 7.00 | 37.87 | 16.18 | 2.34 |
-| zs_txstc_2 | sg13g2_inv_2 | 78.019 | 7.258 | 10.75 | 21.07 | 8.06 | 2.62 |
-| zs_txstc_4 | sg13g2_inv_4 | 156.038 | 10.886 | 14.33 | 44.60 | 16.18 | 2.76 |
+| zs_txcc1_2 | sg13g2_inv_2 | 39.917 | 7.258 | 5.50 | 18.53 | 8.05 | 2.30 |
+| zs_txcc2_2 | sg13g2_inv_2 | 43.546 | 7.258 | 6.00 | 20.11 | 8.05 | 2.50 |
+| zs_txinv_2 | sg13g2_inv_2 | 7.258 | 7.258 | 1.00 | 7.99 | 8.05 | 0.99 |
+| zs_txinv_4 | sg13g2_inv_4 | 10.886 | 10.886 | 1.00 | 15.85 | 16.19 | 0.98 |
+| zs_txlatch_2 | sg13g2_inv_2 | 39.917 | 7.258 | 5.50 | 18.40 | 8.05 | 2.29 |
+| zs_txlatch_4 | sg13g2_inv_4 | 76.205 | 10.886 | 7.00 | 37.85 | 16.19 | 2.34 |
+| zs_txstc_2 | sg13g2_inv_2 | 78.019 | 7.258 | 10.75 | 21.08 | 8.05 | 2.62 |
+| zs_txstc_4 | sg13g2_inv_4 | 156.038 | 10.886 | 14.33 | 44.52 | 16.19 | 2.75 |
 
 | cell | corner | k | slew ns | load pF | cell_rise ours / kit (ratio) | cell_fall ours / kit (ratio) | rise_transition ours / kit (ratio) | fall_transition ours / kit (ratio) |
 |---|---|---|---|---|---|---|---|---|
-| zs_isohi_1 | typ | 1 | 0.0966 | 0.0234 | 0.1452 / 0.1172 (1.24) | 0.1574 / 0.1043 (1.51) | 0.0956 / 0.1032 (0.93) | 0.0684 / 0.0773 (0.88) |
-| zs_isohi_1 | typ | 3 | 0.3294 | 0.0648 | 0.3129 / 0.3330 (0.94) | 0.2931 / 0.3014 (0.97) | 0.2464 / 0.2803 (0.88) | 0.1609 / 0.2152 (0.75) |
-| zs_isohi_1 | typ | 5 | 1.263 | 0.18 | 0.7320 / 1.0592 (0.69) | 0.6016 / 0.9776 (0.62) | 0.6661 / 0.8279 (0.80) | 0.4202 / 0.6566 (0.64) |
-| zs_isohi_1 | slow | 1 | 0.0966 | 0.0234 | 0.2092 / 0.1621 (1.29) | 0.2314 / 0.1459 (1.59) | 0.1483 / 0.1587 (0.93) | 0.1108 / 0.1253 (0.88) |
-| zs_isohi_1 | slow | 3 | 0.3294 | 0.0648 | 0.4582 / 0.4481 (1.02) | 0.4310 / 0.4068 (1.06) | 0.3832 / 0.4151 (0.92) | 0.2594 / 0.3330 (0.78) |
-| zs_isohi_1 | slow | 5 | 1.263 | 0.18 | 1.0957 / 1.3735 (0.80) | 0.9197 / 1.2678 (0.73) | 1.0322 / 1.1577 (0.89) | 0.6899 / 0.9426 (0.73) |
-| zs_isolatch_1 | typ | 1 | 0.0966 | 0.0234 | 0.1741 / 0.1172 (1.49) | 0.1775 / 0.1043 (1.70) | 0.0668 / 0.1032 (0.65) | 0.0634 / 0.0773 (0.82) |
-| zs_isolatch_1 | typ | 3 | 0.3294 | 0.0648 | 0.3090 / 0.3330 (0.93) | 0.2990 / 0.3014 (0.99) | 0.1426 / 0.2803 (0.51) | 0.1204 / 0.2152 (0.56) |
-| zs_isolatch_1 | typ | 5 | 1.263 | 0.18 | 0.6484 / 1.0592 (0.61) | 0.5713 / 0.9776 (0.58) | 0.3634 / 0.8279 (0.44) | 0.2856 / 0.6566 (0.43) |
-| zs_isolatch_1 | slow | 1 | 0.0966 | 0.0234 | 0.2625 / 0.1621 (1.62) | 0.2637 / 0.1459 (1.81) | 0.1042 / 0.1587 (0.66) | 0.1016 / 0.1253 (0.81) |
-| zs_isolatch_1 | slow | 3 | 0.3294 | 0.0648 | 0.4432 / 0.4481 (0.99) | 0.4345 / 0.4068 (1.07) | 0.2186 / 0.4151 (0.53) | 0.1925 / 0.3330 (0.58) |
-| zs_isolatch_1 | slow | 5 | 1.263 | 0.18 | 0.9415 / 1.3735 (0.69) | 0.8564 / 1.2678 (0.68) | 0.5640 / 1.1577 (0.49) | 0.4640 / 0.9426 (0.49) |
-| zs_isolo_1 | typ | 1 | 0.0966 | 0.0234 | 0.1456 / 0.1172 (1.24) | 0.1402 / 0.1043 (1.34) | 0.1087 / 0.1032 (1.05) | 0.0730 / 0.0773 (0.94) |
-| zs_isolo_1 | typ | 3 | 0.3294 | 0.0648 | 0.3103 / 0.3330 (0.93) | 0.2817 / 0.3014 (0.93) | 0.2700 / 0.2803 (0.96) | 0.1793 / 0.2152 (0.83) |
-| zs_isolo_1 | typ | 5 | 1.263 | 0.18 | 0.7230 / 1.0592 (0.68) | 0.6186 / 0.9776 (0.63) | 0.7186 / 0.8279 (0.87) | 0.4744 / 0.6566 (0.72) |
-| zs_isolo_1 | slow | 1 | 0.0966 | 0.0234 | 0.2131 / 0.1621 (1.31) | 0.2045 / 0.1459 (1.40) | 0.1680 / 0.1587 (1.06) | 0.1218 / 0.1253 (0.97) |
-| zs_isolo_1 | slow | 3 | 0.3294 | 0.0648 | 0.4653 / 0.4481 (1.04) | 0.4220 / 0.4068 (1.04) | 0.4197 / 0.4151 (1.01) | 0.2978 / 0.3330 (0.89) |
-| zs_isolo_1 | slow | 5 | 1.263 | 0.18 | 1.1071 / 1.3735 (0.81) | 0.9587 / 1.2678 (0.76) | 1.1169 / 1.1577 (0.96) | 0.7925 / 0.9426 (0.84) |
-| zs_lsdn_1 | typ | 1 | 0.0966 | 0.0234 | 0.4420 / 0.1172 (3.77) | 1.0902 / 0.1043 (10.45) | 0.1666 / 0.1032 (1.61) | 0.2585 / 0.0773 (3.34) |
-| zs_lsdn_1 | typ | 3 | 0.3294 | 0.0648 | 0.5313 / 0.3330 (1.60) | 1.2895 / 0.3014 (4.28) | 0.3198 / 0.2803 (1.14) | 0.3681 / 0.2152 (1.71) |
-| zs_lsdn_1 | typ | 5 | 1.263 | 0.18 | 0.5563 / 1.0592 (0.53) | 2.1824 / 0.9776 (2.23) | 0.8093 / 0.8279 (0.98) | 0.6660 / 0.6566 (1.01) |
-| zs_lsdn_1 | slow | 1 | 0.0966 | 0.0234 | 0.8933 / 0.1621 (5.51) | 1.8399 / 0.1459 (12.61) | 0.2996 / 0.1587 (1.89) | 0.4287 / 0.1253 (3.42) |
-| zs_lsdn_1 | slow | 3 | 0.3294 | 0.0648 | 1.0826 / 0.4481 (2.42) | 2.0570 / 0.4068 (5.06) | 0.5238 / 0.4151 (1.26) | 0.6091 / 0.3330 (1.83) |
-| zs_lsdn_1 | slow | 5 | 1.263 | 0.18 | 1.3598 / 1.3735 (0.99) | 3.0571 / 1.2678 (2.41) | 1.2547 / 1.1577 (1.08) | 1.1051 / 0.9426 (1.17) |
-| zs_rxcc1_1 | typ | 1 | 0.0966 | 0.0234 | 0.1260 / 0.1172 (1.07) | 0.1045 / 0.1043 (1.00) | 0.1151 / 0.1032 (1.11) | 0.0784 / 0.0773 (1.01) |
-| zs_rxcc1_1 | typ | 3 | 0.3294 | 0.0648 | 0.3384 / 0.3330 (1.02) | 0.2879 / 0.3014 (0.96) | 0.3030 / 0.2803 (1.08) | 0.2175 / 0.2152 (1.01) |
-| zs_rxcc1_1 | typ | 5 | 1.263 | 0.18 | 1.0387 / 1.0592 (0.98) | 0.9024 / 0.9776 (0.92) | 0.8813 / 0.8279 (1.06) | 0.6595 / 0.6566 (1.00) |
-| zs_rxcc1_1 | slow | 1 | 0.0966 | 0.0234 | 0.1799 / 0.1621 (1.11) | 0.1489 / 0.1459 (1.02) | 0.1773 / 0.1587 (1.12) | 0.1264 / 0.1253 (1.01) |
-| zs_rxcc1_1 | slow | 3 | 0.3294 | 0.0648 | 0.4679 / 0.4481 (1.04) | 0.3931 / 0.4068 (0.97) | 0.4501 / 0.4151 (1.08) | 0.3271 / 0.3330 (0.98) |
-| zs_rxcc1_1 | slow | 5 | 1.263 | 0.18 | 1.3835 / 1.3735 (1.01) | 1.1940 / 1.2678 (0.94) | 1.2344 / 1.1577 (1.07) | 0.9252 / 0.9426 (0.98) |
-| zs_rxcc2_1 | typ | 1 | 0.0966 | 0.0234 | 0.1391 / 0.1172 (1.19) | 0.1192 / 0.1043 (1.14) | 0.1202 / 0.1032 (1.16) | 0.0877 / 0.0773 (1.13) |
-| zs_rxcc2_1 | typ | 3 | 0.3294 | 0.0648 | 0.3322 / 0.3330 (1.00) | 0.2948 / 0.3014 (0.98) | 0.2945 / 0.2803 (1.05) | 0.2193 / 0.2152 (1.02) |
-| zs_rxcc2_1 | typ | 5 | 1.263 | 0.18 | 0.9560 / 1.0592 (0.90) | 0.8789 / 0.9776 (0.90) | 0.8238 / 0.8279 (1.00) | 0.6352 / 0.6566 (0.97) |
-| zs_rxcc2_1 | slow | 1 | 0.0966 | 0.0234 | 0.2034 / 0.1621 (1.25) | 0.1759 / 0.1459 (1.21) | 0.1856 / 0.1587 (1.17) | 0.1438 / 0.1253 (1.15) |
-| zs_rxcc2_1 | slow | 3 | 0.3294 | 0.0648 | 0.4729 / 0.4481 (1.06) | 0.4176 / 0.4068 (1.03) | 0.4455 / 0.4151 (1.07) | 0.3430 / 0.3330 (1.03) |
-| zs_rxcc2_1 | slow | 5 | 1.263 | 0.18 | 1.3178 / 1.3735 (0.96) | 1.2003 / 1.2678 (0.95) | 1.1933 / 1.1577 (1.03) | 0.9292 / 0.9426 (0.99) |
-| zs_rxinv_0 | typ | 1 | 0.0966 | 0.0234 | 0.1923 / 0.1172 (1.64) | 0.1659 / 0.1043 (1.59) | 0.2081 / 0.1032 (2.02) | 0.1598 / 0.0773 (2.07) |
-| zs_rxinv_0 | typ | 3 | 0.3294 | 0.0648 | 0.5389 / 0.3330 (1.62) | 0.4697 / 0.3014 (1.56) | 0.5611 / 0.2803 (2.00) | 0.4310 / 0.2152 (2.00) |
-| zs_rxinv_0 | typ | 5 | 1.263 | 0.18 | 1.6327 / 1.0592 (1.54) | 1.4465 / 0.9776 (1.48) | 1.5433 / 0.8279 (1.86) | 1.2049 / 0.6566 (1.84) |
-| zs_rxinv_0 | slow | 1 | 0.0966 | 0.0234 | 0.2808 / 0.1621 (1.73) | 0.2525 / 0.1459 (1.73) | 0.3218 / 0.1587 (2.03) | 0.2698 / 0.1253 (2.15) |
-| zs_rxinv_0 | slow | 3 | 0.3294 | 0.0648 | 0.7739 / 0.4481 (1.73) | 0.6986 / 0.4068 (1.72) | 0.8727 / 0.4151 (2.10) | 0.7284 / 0.3330 (2.19) |
-| zs_rxinv_0 | slow | 5 | 1.263 | 0.18 | 2.2754 / 1.3735 (1.66) | 2.0772 / 1.2678 (1.64) | 2.3826 / 1.1577 (2.06) | 1.9989 / 0.9426 (2.12) |
-| zs_rxinv_1 | typ | 1 | 0.0966 | 0.0234 | 0.1171 / 0.1172 (1.00) | 0.1043 / 0.1043 (1.00) | 0.1032 / 0.1032 (1.00) | 0.0773 / 0.0773 (1.00) |
-| zs_rxinv_1 | typ | 3 | 0.3294 | 0.0648 | 0.3328 / 0.3330 (1.00) | 0.3014 / 0.3014 (1.00) | 0.2805 / 0.2803 (1.00) | 0.2151 / 0.2152 (1.00) |
-| zs_rxinv_1 | typ | 5 | 1.263 | 0.18 | 1.0591 / 1.0592 (1.00) | 0.9776 / 0.9776 (1.00) | 0.8277 / 0.8279 (1.00) | 0.6565 / 0.6566 (1.00) |
-| zs_rxinv_1 | slow | 1 | 0.0966 | 0.0234 | 0.1619 / 0.1621 (1.00) | 0.1458 / 0.1459 (1.00) | 0.1584 / 0.1587 (1.00) | 0.1252 / 0.1253 (1.00) |
-| zs_rxinv_1 | slow | 3 | 0.3294 | 0.0648 | 0.4479 / 0.4481 (1.00) | 0.4067 / 0.4068 (1.00) | 0.4167 / 0.4151 (1.00) | 0.3329 / 0.3330 (1.00) |
-| zs_rxinv_1 | slow | 5 | 1.263 | 0.18 | 1.3734 / 1.3735 (1.00) | 1.2678 / 1.2678 (1.00) | 1.1575 / 1.1577 (1.00) | 0.9425 / 0.9426 (1.00) |
-| zs_rxinv_8 | typ | 1 | 0.0966 | 0.1872 | 0.1161 / 0.1163 (1.00) | 0.1033 / 0.1036 (1.00) | 0.1010 / 0.1017 (0.99) | 0.0761 / 0.0762 (1.00) |
-| zs_rxinv_8 | typ | 3 | 0.3294 | 0.5184 | 0.3321 / 0.3323 (1.00) | 0.3004 / 0.3006 (1.00) | 0.2797 / 0.2799 (1.00) | 0.2141 / 0.2142 (1.00) |
-| zs_rxinv_8 | typ | 5 | 1.263 | 1.44 | 1.0583 / 1.0583 (1.00) | 0.9765 / 0.9767 (1.00) | 0.8248 / 0.8221 (1.00) | 0.6556 / 0.6557 (1.00) |
-| zs_rxinv_8 | slow | 1 | 0.0966 | 0.1872 | 0.1604 / 0.1605 (1.00) | 0.1441 / 0.1444 (1.00) | 0.1554 / 0.1562 (0.99) | 0.1231 / 0.1233 (1.00) |
-| zs_rxinv_8 | slow | 3 | 0.3294 | 0.5184 | 0.4461 / 0.4466 (1.00) | 0.4050 / 0.4053 (1.00) | 0.4140 / 0.4145 (1.00) | 0.3309 / 0.3311 (1.00) |
-| zs_rxinv_8 | slow | 5 | 1.263 | 1.44 | 1.3716 / 1.3720 (1.00) | 1.2660 / 1.2664 (1.00) | 1.1550 / 1.1547 (1.00) | 0.9405 / 0.9407 (1.00) |
-| zs_rxlatch_0 | typ | 1 | 0.0966 | 0.0234 | 0.3464 / 0.1172 (2.96) | 0.2672 / 0.1043 (2.56) | 0.4174 / 0.1032 (4.04) | 0.2947 / 0.0773 (3.81) |
-| zs_rxlatch_0 | typ | 3 | 0.3294 | 0.0648 | 0.9378 / 0.3330 (2.82) | 0.7317 / 0.3014 (2.43) | 1.1184 / 0.2803 (3.99) | 0.7917 / 0.2152 (3.68) |
-| zs_rxlatch_0 | typ | 5 | 1.263 | 0.18 | 2.6929 / 1.0592 (2.54) | 2.1351 / 0.9776 (2.18) | 3.0587 / 0.8279 (3.69) | 2.1731 / 0.6566 (3.31) |
-| zs_rxlatch_0 | slow | 1 | 0.0966 | 0.0234 | 0.5306 / 0.1621 (3.27) | 0.4298 / 0.1459 (2.95) | 0.6556 / 0.1587 (4.13) | 0.4990 / 0.1253 (3.98) |
-| zs_rxlatch_0 | slow | 3 | 0.3294 | 0.0648 | 1.4224 / 0.4481 (3.17) | 1.1591 / 0.4068 (2.85) | 1.7466 / 0.4151 (4.21) | 1.3411 / 0.3330 (4.03) |
-| zs_rxlatch_0 | slow | 5 | 1.263 | 0.18 | 4.0196 / 1.3735 (2.93) | 3.3085 / 1.2678 (2.61) | 4.7883 / 1.1577 (4.14) | 3.6784 / 0.9426 (3.90) |
-| zs_rxlatch_1 | typ | 1 | 0.0966 | 0.0234 | 0.1245 / 0.1172 (1.06) | 0.1031 / 0.1043 (0.99) | 0.1165 / 0.1032 (1.13) | 0.0785 / 0.0773 (1.02) |
-| zs_rxlatch_1 | typ | 3 | 0.3294 | 0.0648 | 0.3371 / 0.3330 (1.01) | 0.2867 / 0.3014 (0.95) | 0.3034 / 0.2803 (1.08) | 0.2175 / 0.2152 (1.01) |
-| zs_rxlatch_1 | typ | 5 | 1.263 | 0.18 | 1.0377 / 1.0592 (0.98) | 0.9016 / 0.9776 (0.92) | 0.8741 / 0.8279 (1.06) | 0.6593 / 0.6566 (1.00) |
-| zs_rxlatch_1 | slow | 1 | 0.0966 | 0.0234 | 0.1780 / 0.1621 (1.10) | 0.1466 / 0.1459 (1.01) | 0.1785 / 0.1587 (1.12) | 0.1268 / 0.1253 (1.01) |
-| zs_rxlatch_1 | slow | 3 | 0.3294 | 0.0648 | 0.4662 / 0.4481 (1.04) | 0.3912 / 0.4068 (0.96) | 0.4523 / 0.4151 (1.09) | 0.3274 / 0.3330 (0.98) |
-| zs_rxlatch_1 | slow | 5 | 1.263 | 0.18 | 1.3817 / 1.3735 (1.01) | 1.1923 / 1.2678 (0.94) | 1.2367 / 1.1577 (1.07) | 0.9257 / 0.9426 (0.98) |
-| zs_rxstc_0 | typ | 1 | 0.0966 | 0.0234 | 0.3476 / 0.1172 (2.97) | 0.2682 / 0.1043 (2.57) | 0.4170 / 0.1032 (4.04) | 0.2942 / 0.0773 (3.80) |
-| zs_rxstc_0 | typ | 3 | 0.3294 | 0.0648 | 0.9392 / 0.3330 (2.82) | 0.7323 / 0.3014 (2.43) | 1.1178 / 0.2803 (3.99) | 0.7914 / 0.2152 (3.68) |
-| zs_rxstc_0 | typ | 5 | 1.263 | 0.18 | 2.6938 / 1.0592 (2.54) | 2.1361 / 0.9776 (2.19) | 3.0569 / 0.8279 (3.69) | 2.1721 / 0.6566 (3.31) |
-| zs_rxstc_0 | slow | 1 | 0.0966 | 0.0234 | 0.5330 / 0.1621 (3.29) | 0.4324 / 0.1459 (2.96) | 0.6540 / 0.1587 (4.12) | 0.4987 / 0.1253 (3.98) |
-| zs_rxstc_0 | slow | 3 | 0.3294 | 0.0648 | 1.4246 / 0.4481 (3.18) | 1.1611 / 0.4068 (2.85) | 1.7462 / 0.4151 (4.21) | 1.3398 / 0.3330 (4.02) |
-| zs_rxstc_0 | slow | 5 | 1.263 | 0.18 | 4.0208 / 1.3735 (2.93) | 3.3101 / 1.2678 (2.61) | 4.7862 / 1.1577 (4.13) | 3.6769 / 0.9426 (3.90) |
-| zs_rxstc_1 | typ | 1 | 0.0966 | 0.0234 | 0.1260 / 0.1172 (1.08) | 0.1044 / 0.1043 (1.00) | 0.1152 / 0.1032 (1.12) | 0.0788 / 0.0773 (1.02) |
-| zs_rxstc_1 | typ | 3 | 0.3294 | 0.0648 | 0.3380 / 0.3330 (1.02) | 0.2877 / 0.3014 (0.95) | 0.3033 / 0.2803 (1.08) | 0.2174 / 0.2152 (1.01) |
-| zs_rxstc_1 | typ | 5 | 1.263 | 0.18 | 1.0386 / 1.0592 (0.98) | 0.9023 / 0.9776 (0.92) | 0.8752 / 0.8279 (1.06) | 0.6595 / 0.6566 (1.00) |
-| zs_rxstc_1 | slow | 1 | 0.0966 | 0.0234 | 0.1795 / 0.1621 (1.11) | 0.1490 / 0.1459 (1.02) | 0.1769 / 0.1587 (1.11) | 0.1267 / 0.1253 (1.01) |
-| zs_rxstc_1 | slow | 3 | 0.3294 | 0.0648 | 0.4679 / 0.4481 (1.04) | 0.3929 / 0.4068 (0.97) | 0.4513 / 0.4151 (1.09) | 0.3274 / 0.3330 (0.98) |
-| zs_rxstc_1 | slow | 5 | 1.263 | 0.18 | 1.3834 / 1.3735 (1.01) | 1.1937 / 1.2678 (0.94) | 1.2397 / 1.1577 (1.07) | 0.9253 / 0.9426 (0.98) |
-| zs_txcc1_2 | typ | 1 | 0.0966 | 0.0468 | 0.1216 / 0.1161 (1.05) | 0.1112 / 0.1035 (1.07) | 0.1071 / 0.1022 (1.05) | 0.0846 / 0.0763 (1.11) |
-| zs_txcc1_2 | typ | 3 | 0.3294 | 0.1296 | 0.3221 / 0.3324 (0.97) | 0.2993 / 0.3006 (1.00) | 0.2789 / 0.2795 (1.00) | 0.2272 / 0.2143 (1.06) |
-| zs_txcc1_2 | typ | 5 | 1.263 | 0.36 | 0.9871 / 1.0587 (0.93) | 0.9313 / 0.9767 (0.95) | 0.8211 / 0.8227 (1.00) | 0.6784 / 0.6558 (1.03) |
-| zs_txcc1_2 | slow | 1 | 0.0966 | 0.0468 | 0.1732 / 0.1607 (1.08) | 0.1623 / 0.1444 (1.12) | 0.1644 / 0.1561 (1.05) | 0.1389 / 0.1234 (1.13) |
-| zs_txcc1_2 | slow | 3 | 0.3294 | 0.1296 | 0.4423 / 0.4465 (0.99) | 0.4175 / 0.4053 (1.03) | 0.4115 / 0.4136 (1.00) | 0.3507 / 0.3312 (1.06) |
-| zs_txcc1_2 | slow | 5 | 1.263 | 0.36 | 1.3071 / 1.3725 (0.95) | 1.2478 / 1.2663 (0.99) | 1.1392 / 1.1564 (0.99) | 0.9807 / 0.9408 (1.04) |
-| zs_txcc2_2 | typ | 1 | 0.0966 | 0.0468 | 0.1380 / 0.1161 (1.19) | 0.1214 / 0.1035 (1.17) | 0.1147 / 0.1022 (1.12) | 0.0873 / 0.0763 (1.14) |
-| zs_txcc2_2 | typ | 3 | 0.3294 | 0.1296 | 0.3231 / 0.3324 (0.97) | 0.2939 / 0.3006 (0.98) | 0.2789 / 0.2795 (1.00) | 0.2141 / 0.2143 (1.00) |
-| zs_txcc2_2 | typ | 5 | 1.263 | 0.36 | 0.9236 / 1.0587 (0.87) | 0.8686 / 0.9767 (0.89) | 0.7812 / 0.8227 (0.95) | 0.6227 / 0.6558 (0.95) |
-| zs_txcc2_2 | slow | 1 | 0.0966 | 0.0468 | 0.2018 / 0.1607 (1.26) | 0.1809 / 0.1444 (1.25) | 0.1771 / 0.1561 (1.13) | 0.1442 / 0.1234 (1.17) |
-| zs_txcc2_2 | slow | 3 | 0.3294 | 0.1296 | 0.4594 / 0.4465 (1.03) | 0.4194 / 0.4053 (1.03) | 0.4184 / 0.4136 (1.01) | 0.3380 / 0.3312 (1.02) |
-| zs_txcc2_2 | slow | 5 | 1.263 | 0.36 | 1.2686 / 1.3725 (0.92) | 1.1945 / 1.2663 (0.94) | 1.1160 / 1.1564 (0.97) | 0.9078 / 0.9408 (0.96) |
-| zs_txinv_2 | typ | 1 | 0.0966 | 0.0468 | 0.1159 / 0.1161 (1.00) | 0.1034 / 0.1035 (1.00) | 0.1021 / 0.1022 (1.00) | 0.0761 / 0.0763 (1.00) |
-| zs_txinv_2 | typ | 3 | 0.3294 | 0.1296 | 0.3319 / 0.3324 (1.00) | 0.3004 / 0.3006 (1.00) | 0.2797 / 0.2795 (1.00) | 0.2141 / 0.2143 (1.00) |
-| zs_txinv_2 | typ | 5 | 1.263 | 0.36 | 1.0585 / 1.0587 (1.00) | 0.9765 / 0.9767 (1.00) | 0.8228 / 0.8227 (1.00) | 0.6556 / 0.6558 (1.00) |
-| zs_txinv_2 | slow | 1 | 0.0966 | 0.0468 | 0.1604 / 0.1607 (1.00) | 0.1441 / 0.1444 (1.00) | 0.1554 / 0.1561 (1.00) | 0.1231 / 0.1234 (1.00) |
-| zs_txinv_2 | slow | 3 | 0.3294 | 0.1296 | 0.4457 / 0.4465 (1.00) | 0.4050 / 0.4053 (1.00) | 0.4146 / 0.4136 (1.00) | 0.3309 / 0.3312 (1.00) |
-| zs_txinv_2 | slow | 5 | 1.263 | 0.36 | 1.3727 / 1.3725 (1.00) | 1.2661 / 1.2663 (1.00) | 1.1563 / 1.1564 (1.00) | 0.9405 / 0.9408 (1.00) |
-| zs_txinv_4 | typ | 1 | 0.0966 | 0.0936 | 0.1159 / 0.1164 (1.00) | 0.1034 / 0.1037 (1.00) | 0.1022 / 0.1021 (1.00) | 0.0761 / 0.0763 (1.00) |
-| zs_txinv_4 | typ | 3 | 0.3294 | 0.2592 | 0.3320 / 0.3324 (1.00) | 0.3004 / 0.3007 (1.00) | 0.2801 / 0.2804 (1.00) | 0.2141 / 0.2142 (1.00) |
-| zs_txinv_4 | typ | 5 | 1.263 | 0.72 | 1.0580 / 1.0587 (1.00) | 0.9765 / 0.9768 (1.00) | 0.8250 / 0.8290 (1.00) | 0.6556 / 0.6558 (1.00) |
-| zs_txinv_4 | slow | 1 | 0.0966 | 0.0936 | 0.1604 / 0.1610 (1.00) | 0.1441 / 0.1446 (1.00) | 0.1553 / 0.1558 (1.00) | 0.1231 / 0.1234 (1.00) |
-| zs_txinv_4 | slow | 3 | 0.3294 | 0.2592 | 0.4460 / 0.4468 (1.00) | 0.4050 / 0.4055 (1.00) | 0.4142 / 0.4144 (1.00) | 0.3309 / 0.3312 (1.00) |
-| zs_txinv_4 | slow | 5 | 1.263 | 0.72 | 1.3732 / 1.3720 (1.00) | 1.2660 / 1.2665 (1.00) | 1.1544 / 1.1547 (1.00) | 0.9405 / 0.9408 (1.00) |
-| zs_txlatch_2 | typ | 1 | 0.0966 | 0.0468 | 0.1206 / 0.1161 (1.04) | 0.1098 / 0.1035 (1.06) | 0.1081 / 0.1022 (1.06) | 0.0849 / 0.0763 (1.11) |
-| zs_txlatch_2 | typ | 3 | 0.3294 | 0.1296 | 0.3214 / 0.3324 (0.97) | 0.2981 / 0.3006 (0.99) | 0.2807 / 0.2795 (1.00) | 0.2274 / 0.2143 (1.06) |
-| zs_txlatch_2 | typ | 5 | 1.263 | 0.36 | 0.9874 / 1.0587 (0.93) | 0.9305 / 0.9767 (0.95) | 0.8172 / 0.8227 (0.99) | 0.6784 / 0.6558 (1.03) |
-| zs_txlatch_2 | slow | 1 | 0.0966 | 0.0468 | 0.1718 / 0.1607 (1.07) | 0.1598 / 0.1444 (1.11) | 0.1664 / 0.1561 (1.07) | 0.1396 / 0.1234 (1.13) |
-| zs_txlatch_2 | slow | 3 | 0.3294 | 0.1296 | 0.4415 / 0.4465 (0.99) | 0.4156 / 0.4053 (1.03) | 0.4144 / 0.4136 (1.00) | 0.3521 / 0.3312 (1.06) |
-| zs_txlatch_2 | slow | 5 | 1.263 | 0.36 | 1.3052 / 1.3725 (0.95) | 1.2461 / 1.2663 (0.98) | 1.1358 / 1.1564 (0.98) | 0.9810 / 0.9408 (1.04) |
-| zs_txlatch_4 | typ | 1 | 0.0966 | 0.0936 | 0.1215 / 0.1164 (1.04) | 0.1104 / 0.1037 (1.07) | 0.1085 / 0.1021 (1.06) | 0.0845 / 0.0763 (1.11) |
-| zs_txlatch_4 | typ | 3 | 0.3294 | 0.2592 | 0.3223 / 0.3324 (0.97) | 0.2987 / 0.3007 (0.99) | 0.2810 / 0.2804 (1.00) | 0.2280 / 0.2142 (1.06) |
-| zs_txlatch_4 | typ | 5 | 1.263 | 0.72 | 0.9880 / 1.0587 (0.93) | 0.9312 / 0.9768 (0.95) | 0.8188 / 0.8290 (0.99) | 0.6782 / 0.6558 (1.03) |
-| zs_txlatch_4 | slow | 1 | 0.0966 | 0.0936 | 0.1731 / 0.1610 (1.07) | 0.1612 / 0.1446 (1.11) | 0.1679 / 0.1558 (1.08) | 0.1401 / 0.1234 (1.13) |
-| zs_txlatch_4 | slow | 3 | 0.3294 | 0.2592 | 0.4432 / 0.4468 (0.99) | 0.4167 / 0.4055 (1.03) | 0.4158 / 0.4144 (1.00) | 0.3515 / 0.3312 (1.06) |
-| zs_txlatch_4 | slow | 5 | 1.263 | 0.72 | 1.3075 / 1.3720 (0.95) | 1.2464 / 1.2665 (0.98) | 1.1413 / 1.1547 (0.99) | 0.9801 / 0.9408 (1.04) |
-| zs_txstc_2 | typ | 1 | 0.0966 | 0.0468 | 0.1252 / 0.1161 (1.08) | 0.1140 / 0.1035 (1.10) | 0.1097 / 0.1022 (1.07) | 0.0868 / 0.0763 (1.14) |
-| zs_txstc_2 | typ | 3 | 0.3294 | 0.1296 | 0.3255 / 0.3324 (0.98) | 0.3017 / 0.3006 (1.00) | 0.2816 / 0.2795 (1.01) | 0.2293 / 0.2143 (1.07) |
-| zs_txstc_2 | typ | 5 | 1.263 | 0.36 | 0.9912 / 1.0587 (0.94) | 0.9344 / 0.9767 (0.96) | 0.8218 / 0.8227 (1.00) | 0.6789 / 0.6558 (1.04) |
-| zs_txstc_2 | slow | 1 | 0.0966 | 0.0468 | 0.1792 / 0.1607 (1.12) | 0.1673 / 0.1444 (1.16) | 0.1694 / 0.1561 (1.09) | 0.1428 / 0.1234 (1.16) |
-| zs_txstc_2 | slow | 3 | 0.3294 | 0.1296 | 0.4485 / 0.4465 (1.00) | 0.4215 / 0.4053 (1.04) | 0.4165 / 0.4136 (1.01) | 0.3548 / 0.3312 (1.07) |
-| zs_txstc_2 | slow | 5 | 1.263 | 0.36 | 1.3132 / 1.3725 (0.96) | 1.2524 / 1.2663 (0.99) | 1.1436 / 1.1564 (0.99) | 0.9837 / 0.9408 (1.05) |
-| zs_txstc_4 | typ | 1 | 0.0966 | 0.0936 | 0.1270 / 0.1164 (1.09) | 0.1155 / 0.1037 (1.11) | 0.1102 / 0.1021 (1.08) | 0.0876 / 0.0763 (1.15) |
-| zs_txstc_4 | typ | 3 | 0.3294 | 0.2592 | 0.3273 / 0.3324 (0.98) | 0.3035 / 0.3007 (1.01) | 0.2810 / 0.2804 (1.00) | 0.2295 / 0.2142 (1.07) |
-| zs_txstc_4 | typ | 5 | 1.263 | 0.72 | 0.9926 / 1.0587 (0.94) | 0.9373 / 0.9768 (0.96) | 0.8202 / 0.8290 (0.99) | 0.6871 / 0.6558 (1.05) |
-| zs_txstc_4 | slow | 1 | 0.0966 | 0.0936 | 0.1821 / 0.1610 (1.13) | 0.1698 / 0.1446 (1.17) | 0.1712 / 0.1558 (1.10) | 0.1447 / 0.1234 (1.17) |
-| zs_txstc_4 | slow | 3 | 0.3294 | 0.2592 | 0.4513 / 0.4468 (1.01) | 0.4251 / 0.4055 (1.05) | 0.4182 / 0.4144 (1.01) | 0.3573 / 0.3312 (1.08) |
-| zs_txstc_4 | slow | 5 | 1.263 | 0.72 | 1.3156 / 1.3720 (0.96) | 1.2543 / 1.2665 (0.99) | 1.1427 / 1.1547 (0.99) | 0.9851 / 0.9408 (1.05) |
+| zs_isohi_1 | typ | 1 | 0.0966 | 0.0234 | 0.1451 / 0.1172 (1.24) | 0.1575 / 0.1044 (1.51) | 0.0959 / 0.1027 (0.93) | 0.0683 / 0.0774 (0.88) |
+| zs_isohi_1 | typ | 3 | 0.3294 | 0.0648 | 0.3130 / 0.3329 (0.94) | 0.2929 / 0.3018 (0.97) | 0.2465 / 0.2792 (0.88) | 0.1608 / 0.2137 (0.75) |
+| zs_isohi_1 | typ | 5 | 1.263 | 0.18 | 0.7300 / 1.0588 (0.69) | 0.6002 / 0.9800 (0.61) | 0.6647 / 0.8221 (0.81) | 0.4192 / 0.6507 (0.64) |
+| zs_isohi_1 | slow | 1 | 0.0966 | 0.0234 | 0.2089 / 0.1620 (1.29) | 0.2312 / 0.1460 (1.58) | 0.1491 / 0.1589 (0.94) | 0.1106 / 0.1253 (0.88) |
+| zs_isohi_1 | slow | 3 | 0.3294 | 0.0648 | 0.4582 / 0.4472 (1.02) | 0.4301 / 0.4071 (1.06) | 0.3801 / 0.4148 (0.92) | 0.2593 / 0.3312 (0.78) |
+| zs_isohi_1 | slow | 5 | 1.263 | 0.18 | 1.0952 / 1.3732 (0.80) | 0.9190 / 1.2697 (0.72) | 1.0300 / 1.1526 (0.89) | 0.6887 / 0.9318 (0.74) |
+| zs_isolatch_1 | typ | 1 | 0.0966 | 0.0234 | 0.1741 / 0.1172 (1.49) | 0.1774 / 0.1044 (1.70) | 0.0666 / 0.1027 (0.65) | 0.0635 / 0.0774 (0.82) |
+| zs_isolatch_1 | typ | 3 | 0.3294 | 0.0648 | 0.3089 / 0.3329 (0.93) | 0.2989 / 0.3018 (0.99) | 0.1420 / 0.2792 (0.51) | 0.1202 / 0.2137 (0.56) |
+| zs_isolatch_1 | typ | 5 | 1.263 | 0.18 | 0.6482 / 1.0588 (0.61) | 0.5716 / 0.9800 (0.58) | 0.3633 / 0.8221 (0.44) | 0.2845 / 0.6507 (0.44) |
+| zs_isolatch_1 | slow | 1 | 0.0966 | 0.0234 | 0.2625 / 0.1620 (1.62) | 0.2637 / 0.1460 (1.81) | 0.1041 / 0.1589 (0.66) | 0.1015 / 0.1253 (0.81) |
+| zs_isolatch_1 | slow | 3 | 0.3294 | 0.0648 | 0.4426 / 0.4472 (0.99) | 0.4340 / 0.4071 (1.07) | 0.2179 / 0.4148 (0.53) | 0.1922 / 0.3312 (0.58) |
+| zs_isolatch_1 | slow | 5 | 1.263 | 0.18 | 0.9407 / 1.3732 (0.69) | 0.8561 / 1.2697 (0.67) | 0.5591 / 1.1526 (0.49) | 0.4632 / 0.9318 (0.50) |
+| zs_isolo_1 | typ | 1 | 0.0966 | 0.0234 | 0.1457 / 0.1172 (1.24) | 0.1402 / 0.1044 (1.34) | 0.1083 / 0.1027 (1.05) | 0.0730 / 0.0774 (0.94) |
+| zs_isolo_1 | typ | 3 | 0.3294 | 0.0648 | 0.3104 / 0.3329 (0.93) | 0.2815 / 0.3018 (0.93) | 0.2696 / 0.2792 (0.97) | 0.1789 / 0.2137 (0.84) |
+| zs_isolo_1 | typ | 5 | 1.263 | 0.18 | 0.7211 / 1.0588 (0.68) | 0.6172 / 0.9800 (0.63) | 0.7162 / 0.8221 (0.87) | 0.4734 / 0.6507 (0.73) |
+| zs_isolo_1 | slow | 1 | 0.0966 | 0.0234 | 0.2129 / 0.1620 (1.31) | 0.2043 / 0.1460 (1.40) | 0.1684 / 0.1589 (1.06) | 0.1218 / 0.1253 (0.97) |
+| zs_isolo_1 | slow | 3 | 0.3294 | 0.0648 | 0.4648 / 0.4472 (1.04) | 0.4213 / 0.4071 (1.03) | 0.4174 / 0.4148 (1.01) | 0.2972 / 0.3312 (0.90) |
+| zs_isolo_1 | slow | 5 | 1.263 | 0.18 | 1.1067 / 1.3732 (0.81) | 0.9569 / 1.2697 (0.75) | 1.1130 / 1.1526 (0.97) | 0.7908 / 0.9318 (0.85) |
+| zs_lsdn_1 | typ | 1 | 0.0966 | 0.0234 | 0.4420 / 0.1172 (3.77) | 1.0910 / 0.1044 (10.45) | 0.1669 / 0.1027 (1.62) | 0.2571 / 0.0774 (3.32) |
+| zs_lsdn_1 | typ | 3 | 0.3294 | 0.0648 | 0.5310 / 0.3329 (1.59) | 1.2908 / 0.3018 (4.28) | 0.3186 / 0.2792 (1.14) | 0.3643 / 0.2137 (1.70) |
+| zs_lsdn_1 | typ | 5 | 1.263 | 0.18 | 0.5543 / 1.0588 (0.52) | 2.1841 / 0.9800 (2.23) | 0.8061 / 0.8221 (0.98) | 0.6634 / 0.6507 (1.02) |
+| zs_lsdn_1 | slow | 1 | 0.0966 | 0.0234 | 0.8932 / 0.1620 (5.51) | 1.8392 / 0.1460 (12.59) | 0.2988 / 0.1589 (1.88) | 0.4276 / 0.1253 (3.41) |
+| zs_lsdn_1 | slow | 3 | 0.3294 | 0.0648 | 1.0824 / 0.4472 (2.42) | 2.0559 / 0.4071 (5.05) | 0.5230 / 0.4148 (1.26) | 0.6026 / 0.3312 (1.82) |
+| zs_lsdn_1 | slow | 5 | 1.263 | 0.18 | 1.3591 / 1.3732 (0.99) | 3.0567 / 1.2697 (2.41) | 1.2500 / 1.1526 (1.08) | 1.0992 / 0.9318 (1.18) |
+| zs_rxcc1_1 | typ | 1 | 0.0966 | 0.0234 | 0.1259 / 0.1172 (1.07) | 0.1044 / 0.1044 (1.00) | 0.1149 / 0.1027 (1.12) | 0.0784 / 0.0774 (1.01) |
+| zs_rxcc1_1 | typ | 3 | 0.3294 | 0.0648 | 0.3381 / 0.3329 (1.02) | 0.2879 / 0.3018 (0.95) | 0.3012 / 0.2792 (1.08) | 0.2141 / 0.2137 (1.00) |
+| zs_rxcc1_1 | typ | 5 | 1.263 | 0.18 | 1.0377 / 1.0588 (0.98) | 0.9061 / 0.9800 (0.92) | 0.8701 / 0.8221 (1.06) | 0.6541 / 0.6507 (1.01) |
+| zs_rxcc1_1 | slow | 1 | 0.0966 | 0.0234 | 0.1799 / 0.1620 (1.11) | 0.1490 / 0.1460 (1.02) | 0.1773 / 0.1589 (1.12) | 0.1264 / 0.1253 (1.01) |
+| zs_rxcc1_1 | slow | 3 | 0.3294 | 0.0648 | 0.4674 / 0.4472 (1.05) | 0.3937 / 0.4071 (0.97) | 0.4496 / 0.4148 (1.08) | 0.3265 / 0.3312 (0.99) |
+| zs_rxcc1_1 | slow | 5 | 1.263 | 0.18 | 1.3822 / 1.3732 (1.01) | 1.1955 / 1.2697 (0.94) | 1.2345 / 1.1526 (1.07) | 0.9209 / 0.9318 (0.99) |
+| zs_rxcc2_1 | typ | 1 | 0.0966 | 0.0234 | 0.1390 / 0.1172 (1.19) | 0.1192 / 0.1044 (1.14) | 0.1200 / 0.1027 (1.17) | 0.0877 / 0.0774 (1.13) |
+| zs_rxcc2_1 | typ | 3 | 0.3294 | 0.0648 | 0.3320 / 0.3329 (1.00) | 0.2946 / 0.3018 (0.98) | 0.2951 / 0.2792 (1.06) | 0.2181 / 0.2137 (1.02) |
+| zs_rxcc2_1 | typ | 5 | 1.263 | 0.18 | 0.9551 / 1.0588 (0.90) | 0.8781 / 0.9800 (0.90) | 0.8219 / 0.8221 (1.00) | 0.6299 / 0.6507 (0.97) |
+| zs_rxcc2_1 | slow | 1 | 0.0966 | 0.0234 | 0.2033 / 0.1620 (1.25) | 0.1758 / 0.1460 (1.20) | 0.1848 / 0.1589 (1.16) | 0.1435 / 0.1253 (1.14) |
+| zs_rxcc2_1 | slow | 3 | 0.3294 | 0.0648 | 0.4725 / 0.4472 (1.06) | 0.4170 / 0.4071 (1.02) | 0.4431 / 0.4148 (1.07) | 0.3421 / 0.3312 (1.03) |
+| zs_rxcc2_1 | slow | 5 | 1.263 | 0.18 | 1.3160 / 1.3732 (0.96) | 1.1992 / 1.2697 (0.94) | 1.1876 / 1.1526 (1.03) | 0.9237 / 0.9318 (0.99) |
+| zs_rxinv_0 | typ | 1 | 0.0966 | 0.0234 | 0.1920 / 0.1172 (1.64) | 0.1657 / 0.1044 (1.59) | 0.2081 / 0.1027 (2.03) | 0.1595 / 0.0774 (2.06) |
+| zs_rxinv_0 | typ | 3 | 0.3294 | 0.0648 | 0.5387 / 0.3329 (1.62) | 0.4697 / 0.3018 (1.56) | 0.5581 / 0.2792 (2.00) | 0.4301 / 0.2137 (2.01) |
+| zs_rxinv_0 | typ | 5 | 1.263 | 0.18 | 1.6324 / 1.0588 (1.54) | 1.4474 / 0.9800 (1.48) | 1.5373 / 0.8221 (1.87) | 1.1973 / 0.6507 (1.84) |
+| zs_rxinv_0 | slow | 1 | 0.0966 | 0.0234 | 0.2806 / 0.1620 (1.73) | 0.2531 / 0.1460 (1.73) | 0.3233 / 0.1589 (2.03) | 0.2701 / 0.1253 (2.16) |
+| zs_rxinv_0 | slow | 3 | 0.3294 | 0.0648 | 0.7719 / 0.4472 (1.73) | 0.6991 / 0.4071 (1.72) | 0.8664 / 0.4148 (2.09) | 0.7268 / 0.3312 (2.19) |
+| zs_rxinv_0 | slow | 5 | 1.263 | 0.18 | 2.2750 / 1.3732 (1.66) | 2.0791 / 1.2697 (1.64) | 2.3821 / 1.1526 (2.07) | 1.9979 / 0.9318 (2.14) |
+| zs_rxinv_1 | typ | 1 | 0.0966 | 0.0234 | 0.1171 / 0.1172 (1.00) | 0.1044 / 0.1044 (1.00) | 0.1034 / 0.1027 (1.01) | 0.0772 / 0.0774 (1.00) |
+| zs_rxinv_1 | typ | 3 | 0.3294 | 0.0648 | 0.3329 / 0.3329 (1.00) | 0.3018 / 0.3018 (1.00) | 0.2791 / 0.2792 (1.00) | 0.2136 / 0.2137 (1.00) |
+| zs_rxinv_1 | typ | 5 | 1.263 | 0.18 | 1.0587 / 1.0588 (1.00) | 0.9800 / 0.9800 (1.00) | 0.8220 / 0.8221 (1.00) | 0.6506 / 0.6507 (1.00) |
+| zs_rxinv_1 | slow | 1 | 0.0966 | 0.0234 | 0.1620 / 0.1620 (1.00) | 0.1459 / 0.1460 (1.00) | 0.1579 / 0.1589 (0.99) | 0.1254 / 0.1253 (1.00) |
+| zs_rxinv_1 | slow | 3 | 0.3294 | 0.0648 | 0.4471 / 0.4472 (1.00) | 0.4071 / 0.4071 (1.00) | 0.4152 / 0.4148 (1.00) | 0.3312 / 0.3312 (1.00) |
+| zs_rxinv_1 | slow | 5 | 1.263 | 0.18 | 1.3731 / 1.3732 (1.00) | 1.2696 / 1.2697 (1.00) | 1.1524 / 1.1526 (1.00) | 0.9317 / 0.9318 (1.00) |
+| zs_rxinv_8 | typ | 1 | 0.0966 | 0.1872 | 0.1158 / 0.1164 (1.00) | 0.1032 / 0.1035 (1.00) | 0.1016 / 0.1013 (1.00) | 0.0761 / 0.0762 (1.00) |
+| zs_rxinv_8 | typ | 3 | 0.3294 | 0.5184 | 0.3317 / 0.3320 (1.00) | 0.3008 / 0.3010 (1.00) | 0.2779 / 0.2780 (1.00) | 0.2124 / 0.2125 (1.00) |
+| zs_rxinv_8 | typ | 5 | 1.263 | 1.44 | 1.0576 / 1.0578 (1.00) | 0.9790 / 0.9792 (1.00) | 0.8199 / 0.8203 (1.00) | 0.6494 / 0.6495 (1.00) |
+| zs_rxinv_8 | slow | 1 | 0.0966 | 0.1872 | 0.1602 / 0.1605 (1.00) | 0.1440 / 0.1444 (1.00) | 0.1555 / 0.1562 (1.00) | 0.1230 / 0.1233 (1.00) |
+| zs_rxinv_8 | slow | 3 | 0.3294 | 0.5184 | 0.4452 / 0.4457 (1.00) | 0.4054 / 0.4057 (1.00) | 0.4117 / 0.4118 (1.00) | 0.3285 / 0.3288 (1.00) |
+| zs_rxinv_8 | slow | 5 | 1.263 | 1.44 | 1.3714 / 1.3717 (1.00) | 1.2679 / 1.2683 (1.00) | 1.1497 / 1.1501 (1.00) | 0.9296 / 0.9296 (1.00) |
+| zs_rxlatch_0 | typ | 1 | 0.0966 | 0.0234 | 0.3463 / 0.1172 (2.96) | 0.2669 / 0.1044 (2.56) | 0.4186 / 0.1027 (4.07) | 0.2954 / 0.0774 (3.82) |
+| zs_rxlatch_0 | typ | 3 | 0.3294 | 0.0648 | 0.9374 / 0.3329 (2.82) | 0.7308 / 0.3018 (2.42) | 1.1160 / 0.2792 (4.00) | 0.7905 / 0.2137 (3.70) |
+| zs_rxlatch_0 | typ | 5 | 1.263 | 0.18 | 2.6931 / 1.0588 (2.54) | 2.1364 / 0.9800 (2.18) | 3.0588 / 0.8221 (3.72) | 2.1715 / 0.6507 (3.34) |
+| zs_rxlatch_0 | slow | 1 | 0.0966 | 0.0234 | 0.5306 / 0.1620 (3.27) | 0.4310 / 0.1460 (2.95) | 0.6561 / 0.1589 (4.13) | 0.5002 / 0.1253 (3.99) |
+| zs_rxlatch_0 | slow | 3 | 0.3294 | 0.0648 | 1.4224 / 0.4472 (3.18) | 1.1592 / 0.4071 (2.85) | 1.7467 / 0.4148 (4.21) | 1.3396 / 0.3312 (4.04) |
+| zs_rxlatch_0 | slow | 5 | 1.263 | 0.18 | 4.0201 / 1.3732 (2.93) | 3.3098 / 1.2697 (2.61) | 4.7878 / 1.1526 (4.15) | 3.6787 / 0.9318 (3.95) |
+| zs_rxlatch_1 | typ | 1 | 0.0966 | 0.0234 | 0.1246 / 0.1172 (1.06) | 0.1030 / 0.1044 (0.99) | 0.1156 / 0.1027 (1.13) | 0.0786 / 0.0774 (1.02) |
+| zs_rxlatch_1 | typ | 3 | 0.3294 | 0.0648 | 0.3370 / 0.3329 (1.01) | 0.2868 / 0.3018 (0.95) | 0.3019 / 0.2792 (1.08) | 0.2142 / 0.2137 (1.00) |
+| zs_rxlatch_1 | typ | 5 | 1.263 | 0.18 | 1.0368 / 1.0588 (0.98) | 0.9054 / 0.9800 (0.92) | 0.8724 / 0.8221 (1.06) | 0.6540 / 0.6507 (1.01) |
+| zs_rxlatch_1 | slow | 1 | 0.0966 | 0.0234 | 0.1778 / 0.1620 (1.10) | 0.1468 / 0.1460 (1.00) | 0.1787 / 0.1589 (1.12) | 0.1272 / 0.1253 (1.02) |
+| zs_rxlatch_1 | slow | 3 | 0.3294 | 0.0648 | 0.4657 / 0.4472 (1.04) | 0.3919 / 0.4071 (0.96) | 0.4509 / 0.4148 (1.09) | 0.3271 / 0.3312 (0.99) |
+| zs_rxlatch_1 | slow | 5 | 1.263 | 0.18 | 1.3807 / 1.3732 (1.01) | 1.1940 / 1.2697 (0.94) | 1.2363 / 1.1526 (1.07) | 0.9212 / 0.9318 (0.99) |
+| zs_rxstc_0 | typ | 1 | 0.0966 | 0.0234 | 0.3470 / 0.1172 (2.96) | 0.2683 / 0.1044 (2.57) | 0.4149 / 0.1027 (4.04) | 0.2937 / 0.0774 (3.80) |
+| zs_rxstc_0 | typ | 3 | 0.3294 | 0.0648 | 0.9384 / 0.3329 (2.82) | 0.7318 / 0.3018 (2.42) | 1.1126 / 0.2792 (3.98) | 0.7899 / 0.2137 (3.70) |
+| zs_rxstc_0 | typ | 5 | 1.263 | 0.18 | 2.6937 / 1.0588 (2.54) | 2.1374 / 0.9800 (2.18) | 3.0571 / 0.8221 (3.72) | 2.1705 / 0.6507 (3.34) |
+| zs_rxstc_0 | slow | 1 | 0.0966 | 0.0234 | 0.5323 / 0.1620 (3.28) | 0.4326 / 0.1460 (2.96) | 0.6531 / 0.1589 (4.11) | 0.4984 / 0.1253 (3.98) |
+| zs_rxstc_0 | slow | 3 | 0.3294 | 0.0648 | 1.4238 / 0.4472 (3.18) | 1.1609 / 0.4071 (2.85) | 1.7433 / 0.4148 (4.20) | 1.3381 / 0.3312 (4.04) |
+| zs_rxstc_0 | slow | 5 | 1.263 | 0.18 | 4.0213 / 1.3732 (2.93) | 3.3115 / 1.2697 (2.61) | 4.7858 / 1.1526 (4.15) | 3.6763 / 0.9318 (3.95) |
+| zs_rxstc_1 | typ | 1 | 0.0966 | 0.0234 | 0.1258 / 0.1172 (1.07) | 0.1043 / 0.1044 (1.00) | 0.1148 / 0.1027 (1.12) | 0.0784 / 0.0774 (1.01) |
+| zs_rxstc_1 | typ | 3 | 0.3294 | 0.0648 | 0.3380 / 0.3329 (1.02) | 0.2877 / 0.3018 (0.95) | 0.3009 / 0.2792 (1.08) | 0.2141 / 0.2137 (1.00) |
+| zs_rxstc_1 | typ | 5 | 1.263 | 0.18 | 1.0377 / 1.0588 (0.98) | 0.9060 / 0.9800 (0.92) | 0.8702 / 0.8221 (1.06) | 0.6541 / 0.6507 (1.01) |
+| zs_rxstc_1 | slow | 1 | 0.0966 | 0.0234 | 0.1797 / 0.1620 (1.11) | 0.1486 / 0.1460 (1.02) | 0.1774 / 0.1589 (1.12) | 0.1263 / 0.1253 (1.01) |
+| zs_rxstc_1 | slow | 3 | 0.3294 | 0.0648 | 0.4672 / 0.4472 (1.04) | 0.3935 / 0.4071 (0.97) | 0.4486 / 0.4148 (1.08) | 0.3263 / 0.3312 (0.99) |
+| zs_rxstc_1 | slow | 5 | 1.263 | 0.18 | 1.3821 / 1.3732 (1.01) | 1.1953 / 1.2697 (0.94) | 1.2345 / 1.1526 (1.07) | 0.9210 / 0.9318 (0.99) |
+| zs_txcc1_2 | typ | 1 | 0.0966 | 0.0468 | 0.1216 / 0.1161 (1.05) | 0.1112 / 0.1035 (1.07) | 0.1068 / 0.1016 (1.05) | 0.0842 / 0.0762 (1.10) |
+| zs_txcc1_2 | typ | 3 | 0.3294 | 0.1296 | 0.3218 / 0.3320 (0.97) | 0.2992 / 0.3010 (0.99) | 0.2767 / 0.2779 (1.00) | 0.2242 / 0.2126 (1.05) |
+| zs_txcc1_2 | typ | 5 | 1.263 | 0.36 | 0.9867 / 1.0578 (0.93) | 0.9339 / 0.9792 (0.95) | 0.8111 / 0.8209 (0.99) | 0.6742 / 0.6497 (1.04) |
+| zs_txcc1_2 | slow | 1 | 0.0966 | 0.0468 | 0.1732 / 0.1602 (1.08) | 0.1623 / 0.1444 (1.12) | 0.1645 / 0.1562 (1.05) | 0.1389 / 0.1235 (1.12) |
+| zs_txcc1_2 | slow | 3 | 0.3294 | 0.1296 | 0.4421 / 0.4455 (0.99) | 0.4169 / 0.4057 (1.03) | 0.4111 / 0.4126 (1.00) | 0.3501 / 0.3292 (1.06) |
+| zs_txcc1_2 | slow | 5 | 1.263 | 0.36 | 1.3058 / 1.3717 (0.95) | 1.2485 / 1.2683 (0.98) | 1.1269 / 1.1482 (0.98) | 0.9729 / 0.9301 (1.05) |
+| zs_txcc2_2 | typ | 1 | 0.0966 | 0.0468 | 0.1379 / 0.1161 (1.19) | 0.1211 / 0.1035 (1.17) | 0.1142 / 0.1016 (1.12) | 0.0870 / 0.0762 (1.14) |
+| zs_txcc2_2 | typ | 3 | 0.3294 | 0.1296 | 0.3230 / 0.3320 (0.97) | 0.2941 / 0.3010 (0.98) | 0.2781 / 0.2779 (1.00) | 0.2133 / 0.2126 (1.00) |
+| zs_txcc2_2 | typ | 5 | 1.263 | 0.36 | 0.9228 / 1.0578 (0.87) | 0.8693 / 0.9792 (0.89) | 0.7769 / 0.8209 (0.95) | 0.6158 / 0.6497 (0.95) |
+| zs_txcc2_2 | slow | 1 | 0.0966 | 0.0468 | 0.2018 / 0.1602 (1.26) | 0.1807 / 0.1444 (1.25) | 0.1770 / 0.1562 (1.13) | 0.1439 / 0.1235 (1.17) |
+| zs_txcc2_2 | slow | 3 | 0.3294 | 0.1296 | 0.4585 / 0.4455 (1.03) | 0.4192 / 0.4057 (1.03) | 0.4162 / 0.4126 (1.01) | 0.3370 / 0.3292 (1.02) |
+| zs_txcc2_2 | slow | 5 | 1.263 | 0.36 | 1.2676 / 1.3717 (0.92) | 1.1936 / 1.2683 (0.94) | 1.1129 / 1.1482 (0.97) | 0.9045 / 0.9301 (0.97) |
+| zs_txinv_2 | typ | 1 | 0.0966 | 0.0468 | 0.1160 / 0.1161 (1.00) | 0.1034 / 0.1035 (1.00) | 0.1014 / 0.1016 (1.00) | 0.0761 / 0.0762 (1.00) |
+| zs_txinv_2 | typ | 3 | 0.3294 | 0.1296 | 0.3317 / 0.3320 (1.00) | 0.3009 / 0.3010 (1.00) | 0.2783 / 0.2779 (1.00) | 0.2125 / 0.2126 (1.00) |
+| zs_txinv_2 | typ | 5 | 1.263 | 0.36 | 1.0576 / 1.0578 (1.00) | 0.9791 / 0.9792 (1.00) | 0.8202 / 0.8209 (1.00) | 0.6496 / 0.6497 (1.00) |
+| zs_txinv_2 | slow | 1 | 0.0966 | 0.0468 | 0.1602 / 0.1602 (1.00) | 0.1444 / 0.1444 (1.00) | 0.1548 / 0.1562 (0.99) | 0.1232 / 0.1235 (1.00) |
+| zs_txinv_2 | slow | 3 | 0.3294 | 0.1296 | 0.4452 / 0.4455 (1.00) | 0.4054 / 0.4057 (1.00) | 0.4121 / 0.4126 (1.00) | 0.3286 / 0.3292 (1.00) |
+| zs_txinv_2 | slow | 5 | 1.263 | 0.36 | 1.3714 / 1.3717 (1.00) | 1.2680 / 1.2683 (1.00) | 1.1478 / 1.1482 (1.00) | 0.9297 / 0.9301 (1.00) |
+| zs_txinv_4 | typ | 1 | 0.0966 | 0.0936 | 0.1160 / 0.1165 (1.00) | 0.1033 / 0.1037 (1.00) | 0.1015 / 0.1017 (1.00) | 0.0759 / 0.0763 (1.00) |
+| zs_txinv_4 | typ | 3 | 0.3294 | 0.2592 | 0.3317 / 0.3321 (1.00) | 0.3008 / 0.3011 (1.00) | 0.2780 / 0.2783 (1.00) | 0.2125 / 0.2127 (1.00) |
+| zs_txinv_4 | typ | 5 | 1.263 | 0.72 | 1.0576 / 1.0580 (1.00) | 0.9790 / 0.9794 (1.00) | 0.8202 / 0.8210 (1.00) | 0.6495 / 0.6496 (1.00) |
+| zs_txinv_4 | slow | 1 | 0.0966 | 0.0936 | 0.1602 / 0.1607 (1.00) | 0.1442 / 0.1448 (1.00) | 0.1548 / 0.1564 (0.99) | 0.1231 / 0.1236 (1.00) |
+| zs_txinv_4 | slow | 3 | 0.3294 | 0.2592 | 0.4452 / 0.4458 (1.00) | 0.4054 / 0.4059 (1.00) | 0.4124 / 0.4128 (1.00) | 0.3282 / 0.3294 (1.00) |
+| zs_txinv_4 | slow | 5 | 1.263 | 0.72 | 1.3714 / 1.3720 (1.00) | 1.2679 / 1.2685 (1.00) | 1.1481 / 1.1484 (1.00) | 0.9296 / 0.9298 (1.00) |
+| zs_txlatch_2 | typ | 1 | 0.0966 | 0.0468 | 0.1206 / 0.1161 (1.04) | 0.1097 / 0.1035 (1.06) | 0.1079 / 0.1016 (1.06) | 0.0843 / 0.0762 (1.11) |
+| zs_txlatch_2 | typ | 3 | 0.3294 | 0.1296 | 0.3210 / 0.3320 (0.97) | 0.2980 / 0.3010 (0.99) | 0.2779 / 0.2779 (1.00) | 0.2244 / 0.2126 (1.06) |
+| zs_txlatch_2 | typ | 5 | 1.263 | 0.36 | 0.9860 / 1.0578 (0.93) | 0.9331 / 0.9792 (0.95) | 0.8117 / 0.8209 (0.99) | 0.6741 / 0.6497 (1.04) |
+| zs_txlatch_2 | slow | 1 | 0.0966 | 0.0468 | 0.1717 / 0.1602 (1.07) | 0.1598 / 0.1444 (1.11) | 0.1660 / 0.1562 (1.06) | 0.1393 / 0.1235 (1.13) |
+| zs_txlatch_2 | slow | 3 | 0.3294 | 0.1296 | 0.4410 / 0.4455 (0.99) | 0.4150 / 0.4057 (1.02) | 0.4119 / 0.4126 (1.00) | 0.3508 / 0.3292 (1.07) |
+| zs_txlatch_2 | slow | 5 | 1.263 | 0.36 | 1.3048 / 1.3717 (0.95) | 1.2468 / 1.2683 (0.98) | 1.1286 / 1.1482 (0.98) | 0.9731 / 0.9301 (1.05) |
+| zs_txlatch_4 | typ | 1 | 0.0966 | 0.0936 | 0.1215 / 0.1165 (1.04) | 0.1103 / 0.1037 (1.06) | 0.1087 / 0.1017 (1.07) | 0.0846 / 0.0763 (1.11) |
+| zs_txlatch_4 | typ | 3 | 0.3294 | 0.2592 | 0.3219 / 0.3321 (0.97) | 0.2987 / 0.3011 (0.99) | 0.2780 / 0.2783 (1.00) | 0.2245 / 0.2127 (1.06) |
+| zs_txlatch_4 | typ | 5 | 1.263 | 0.72 | 0.9869 / 1.0580 (0.93) | 0.9338 / 0.9794 (0.95) | 0.8113 / 0.8210 (0.99) | 0.6742 / 0.6496 (1.04) |
+| zs_txlatch_4 | slow | 1 | 0.0966 | 0.0936 | 0.1732 / 0.1607 (1.08) | 0.1609 / 0.1448 (1.11) | 0.1678 / 0.1564 (1.07) | 0.1402 / 0.1236 (1.13) |
+| zs_txlatch_4 | slow | 3 | 0.3294 | 0.2592 | 0.4425 / 0.4458 (0.99) | 0.4165 / 0.4059 (1.03) | 0.4131 / 0.4128 (1.00) | 0.3513 / 0.3294 (1.07) |
+| zs_txlatch_4 | slow | 5 | 1.263 | 0.72 | 1.3060 / 1.3720 (0.95) | 1.2481 / 1.2685 (0.98) | 1.1297 / 1.1484 (0.98) | 0.9733 / 0.9298 (1.05) |
+| zs_txstc_2 | typ | 1 | 0.0966 | 0.0468 | 0.1252 / 0.1161 (1.08) | 0.1140 / 0.1035 (1.10) | 0.1092 / 0.1016 (1.07) | 0.0862 / 0.0762 (1.13) |
+| zs_txstc_2 | typ | 3 | 0.3294 | 0.1296 | 0.3254 / 0.3320 (0.98) | 0.3020 / 0.3010 (1.00) | 0.2786 / 0.2779 (1.00) | 0.2257 / 0.2126 (1.06) |
+| zs_txstc_2 | typ | 5 | 1.263 | 0.36 | 0.9903 / 1.0578 (0.94) | 0.9369 / 0.9792 (0.96) | 0.8127 / 0.8209 (0.99) | 0.6755 / 0.6497 (1.04) |
+| zs_txstc_2 | slow | 1 | 0.0966 | 0.0468 | 0.1791 / 0.1602 (1.12) | 0.1672 / 0.1444 (1.16) | 0.1695 / 0.1562 (1.08) | 0.1428 / 0.1235 (1.16) |
+| zs_txstc_2 | slow | 3 | 0.3294 | 0.1296 | 0.4481 / 0.4455 (1.01) | 0.4220 / 0.4057 (1.04) | 0.4151 / 0.4126 (1.01) | 0.3534 / 0.3292 (1.07) |
+| zs_txstc_2 | slow | 5 | 1.263 | 0.36 | 1.3115 / 1.3717 (0.96) | 1.2535 / 1.2683 (0.99) | 1.1298 / 1.1482 (0.98) | 0.9759 / 0.9301 (1.05) |
+| zs_txstc_4 | typ | 1 | 0.0966 | 0.0936 | 0.1268 / 0.1165 (1.09) | 0.1154 / 0.1037 (1.11) | 0.1108 / 0.1017 (1.09) | 0.0869 / 0.0763 (1.14) |
+| zs_txstc_4 | typ | 3 | 0.3294 | 0.2592 | 0.3271 / 0.3321 (0.98) | 0.3034 / 0.3011 (1.01) | 0.2798 / 0.2783 (1.01) | 0.2264 / 0.2127 (1.06) |
+| zs_txstc_4 | typ | 5 | 1.263 | 0.72 | 0.9921 / 1.0580 (0.94) | 0.9386 / 0.9794 (0.96) | 0.8133 / 0.8210 (0.99) | 0.6760 / 0.6496 (1.04) |
+| zs_txstc_4 | slow | 1 | 0.0966 | 0.0936 | 0.1820 / 0.1607 (1.13) | 0.1697 / 0.1448 (1.17) | 0.1718 / 0.1564 (1.10) | 0.1445 / 0.1236 (1.17) |
+| zs_txstc_4 | slow | 3 | 0.3294 | 0.2592 | 0.4508 / 0.4458 (1.01) | 0.4246 / 0.4059 (1.05) | 0.4157 / 0.4128 (1.01) | 0.3551 / 0.3294 (1.08) |
+| zs_txstc_4 | slow | 5 | 1.263 | 0.72 | 1.3144 / 1.3720 (0.96) | 1.2560 / 1.2685 (0.99) | 1.1355 / 1.1484 (0.99) | 0.9768 / 0.9298 (1.05) |
 
 ## Leakage per input state (pW)
 

@@ -8,9 +8,9 @@ Sources: ci_time, fmax, kit_compare, mc, powerup. 192 figure(s) met, 25 not met.
 |---|---|---|---|---|---|
 | ci_time | make test wall time (clean clone) | <= 60 min on 2 cores | 63.0 min on 2 cores | the whole run's wall clock, build/started .. build/finished; clean clone of ec55546 (26 cells, six corners, 746 passed), `CI=true bash .ci/run` restricted to 2 cores with taskset -c 6,7, the machine's other 6 cores idle, 2026-12-17; pytest 2541 s of it (the Liberty regeneration's setup/hold searches alone for the last 630 s) | `make test; python -m zistack.stagetimes --record` |
 | kit_compare | zs_lsdn_1 cell_rise / sg13g2_inv_1 cell_rise at the grid's middle | 0.90 .. 1.10 | 1.595 | mos_tt 1.20 V 25 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
-| kit_compare | zs_lsdn_1 cell_fall / sg13g2_inv_1 cell_fall at the grid's middle | 0.90 .. 1.10 | 4.278 | mos_tt 1.20 V 25 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
-| kit_compare | zs_lsdn_1 cell_rise / sg13g2_inv_1 cell_rise at the grid's middle | 0.90 .. 1.10 | 2.416 | mos_ss 1.08 V 125 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
-| kit_compare | zs_lsdn_1 cell_fall / sg13g2_inv_1 cell_fall at the grid's middle | 0.90 .. 1.10 | 5.057 | mos_ss 1.08 V 125 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
+| kit_compare | zs_lsdn_1 cell_fall / sg13g2_inv_1 cell_fall at the grid's middle | 0.90 .. 1.10 | 4.277 | mos_tt 1.20 V 25 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
+| kit_compare | zs_lsdn_1 cell_rise / sg13g2_inv_1 cell_rise at the grid's middle | 0.90 .. 1.10 | 2.421 | mos_ss 1.08 V 125 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
+| kit_compare | zs_lsdn_1 cell_fall / sg13g2_inv_1 cell_fall at the grid's middle | 0.90 .. 1.10 | 5.050 | mos_ss 1.08 V 125 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
 | mc | zs_isohi_1 A=0, ISO=0: standby power p99 / deterministic | <= 3 | 4.29 | all variation, mos_tt stat, 1.20 V 25 °C, N = 200, seed 1 | `python -m zistack.char.mc --workers 6` |
 | mc | zs_isohi_1 A=0, ISO=1: standby power p99 / deterministic | <= 3 | 3.37 | all variation, mos_tt stat, 1.20 V 25 °C, N = 200, seed 1 | `python -m zistack.char.mc --workers 6` |
 | mc | zs_isohi_1 A=1, ISO=1: standby power p99 / deterministic | <= 3 | 3.66 | all variation, mos_tt stat, 1.20 V 25 °C, N = 200, seed 1 | `python -m zistack.char.mc --workers 6` |
