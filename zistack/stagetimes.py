@@ -4,7 +4,7 @@ set-up and everything between the stages included) and the machine's cores; `--r
 the whole wall clock as the CI-time figure (zistack.figures: `make test` within 60 minutes on a
 2-core machine).
 
-    python -m zistack.stagetimes [--record] [--times build/times.txt]
+    python -m zistack.stagetimes [--record [--conditions TEXT]] [--times build/times.txt]
 """
 import argparse
 import os
@@ -57,6 +57,9 @@ def main(argv=None):
     ap.add_argument("--times", default=str(TIMES))
     ap.add_argument("--record", action="store_true",
                     help="store the total as the CI-time figure (run on the 2-core machine)")
+    ap.add_argument("--conditions", default="",
+                    help="with --record: what else the figure's conditions must say (the commit "
+                         "measured, how the cores were limited, the test count)")
     a = ap.parse_args(argv)
     try:
         rows = outer(read(Path(a.times)))
@@ -79,7 +82,8 @@ def main(argv=None):
             "make test wall time (clean clone)", f"<= {LIMIT_S / 60:.0f} min on {CORES} cores",
             f"{total / 60:.1f} min on {cores} cores", met, "make test; python -m zistack.stagetimes --record",
             ("the whole run's wall clock, build/started .. build/finished" if whole is not None
-             else "the sum of the stages timed by the Makefile (build/times.txt)"))])
+             else "the sum of the stages timed by the Makefile (build/times.txt)")
+            + (f"; {a.conditions}" if a.conditions else ""))])
     return 0
 
 

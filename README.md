@@ -26,8 +26,8 @@ products go to `build/` (git-ignored). CI (`.ci/run`) runs `make test`.
 | `python -m zistack.verify.pin_access` | OpenROAD's pin access on every cell in every row orientation and Metal2 track offset |
 | `make unmet` | `reports/unmet.md`: every figure not yet met (from `reports/targets/*.json`), printed at the end of `make test` |
 | `make release` | `build/release/zistack-<VERSION>.tar.gz` (lib/, GDS rebuilt from source, reports, manifest with checksums and tool versions); refused while `reports/unmet.md` holds a row |
-| `make grade` | the grader on every reference cell, with the per-lab score table |
-| `make grade-cases` | the grader on every submission in `tests/cases/` |
+| `make grade` | the grader on every reference cell, with the per-lab score table (their DRC layouts checked together first, one kit run per CPU) |
+| `make grade-cases` | the grader on every submission in `tests/cases/` (likewise) |
 | `make sizing`, `make area`, `make benches`, `make block` | `reports/sizing.md`, `area.md`, `powerup.md` + `cdm.md`, `block.md` |
 | `make shifter` | both level shifters' delay, leakage per state (`zs_lsup_1`: its static VDDH current too), input thresholds at typ and slow (`zs_lsup_1` also at its contention corner ss −40 °C, VDDH 3.63 V): `reports/levelshift.md` |
 | `make mc` | Monte Carlo of standby leakage (the kit's statistical and mismatch sections): `reports/mc.md`; exits 1 when a state misses its stated target |
@@ -68,6 +68,8 @@ and exits 0 (all pass), 1 (a check failed) or 2 (bad input: a plain GDS only; no
 written then, and `--json` never replaces a file the grader did not write). Metric checks earn
 full points within the lab's tolerance band. Handouts and limits: `labs/lab1` … `labs/lab8`;
 `python -m zistack.grade.bench CELL` times one grade and prints where the time goes.
+A grade's kit DRC result is kept by its DRC layout's structure (`build/grade/drc/`): grading
+the same drawing again reads it.
 
 ## Layout of the repository
 
@@ -79,7 +81,7 @@ full points within the lab's tolerance band. Handouts and limits: `labs/lab1` �
 | `zistack/cells/` | one generator per family (`row.py` frame, `mosrow.py` MOS rows, `tap.py`, `fill.py`, `inverter.py`); `__init__.py` is the catalogue: one definition per cell |
 | `zistack/verify/` | `drc.py`, `lvs.py` (kit decks), `connect.py` (cells without devices), `xor.py` (no kit twin), `abut.py` (abutment array), `batch_drc.py` (one DRC run: every cell alone + the array), `check.py`, `summary.py` |
 | `schematics/` | hand-written reference CDL, one `.SUBCKT` per cell, same name as the GDS top cell |
-| `zistack/views/`, `zistack/char/` | LEF/Verilog/CDL/datasheet generators; extraction, logic, Liberty, sizing, leakage |
+| `zistack/views/`, `zistack/char/` | LEF/Verilog/CDL/datasheet generators; extraction, logic, Liberty (`liberty.py`: NLDM decks and the writer; `constraint.py`: a latch's setup/hold), sizing, leakage; `spice.py` runs ngspice and keeps each deck's result by content (`build/spice/`), so no deck is simulated twice in a build |
 | `zistack/grade/`, `labs/` | the grader and the lab handouts with their limits |
 | `zistack/bench/`, `benches/` | power-up, fmax and CDM-like benches |
 | `block/`, `zistack/block/` | the OpenROAD block that uses every cell, its testbench and runner |
@@ -160,29 +162,32 @@ pair two more Metal1 tracks in the gap carry Y and A from pair to pair.
 
 ## Time
 
-Measured from fresh clones on this machine, 2026-12-17, 26 cells, six corners (the stage table
-and pytest's 40 slowest tests are printed at the end of every `make test`; the whole run's wall
-clock runs from `build/started`, written before the venvs are set up, to `build/finished`;
-`python -m zistack.stagetimes --record` stores it as a figure in `reports/unmet.md`):
+Measured from fresh clones, 26 cells, six corners, restricted to 2 cores (`taskset -c 6,7`, the
+machine's other cores idle); the stage table and pytest's 40 slowest tests are printed at the
+end of every `make test`; the whole run's wall clock runs from `build/started`, written before
+the venvs are set up, to `build/finished`; `python -m zistack.stagetimes --record` stores it as
+a figure in `reports/unmet.md`. Two runs on 2026-12-17, on the machines of two sessions:
 
-| stage | 2 cores (`taskset -c 6,7`, other cores idle) | 6 cores (`taskset -c 0-5`) |
+| stage | ec55546 (session 4) | 448ecb3 (session 5) |
 |---|---|---|
-| drc (every cell alone + the every-kit-neighbour array) | 427 s | 293 s |
-| lvs, erc, xor, views | 53 s | 30 s |
-| extract + logic | 155 s | 84 s |
-| compare (kit twins) | 54 s | 48 s |
-| grade (26 references) | 257 s | 133 s |
-| cases (26 other graded submissions) | 268 s | 120 s |
-| pytest | 2541 s | 1005 s |
-| **whole run** (venv set-up included) | **63.0 min** | **29.0 min** |
+| drc (every cell alone + the every-kit-neighbour array) | 427 s | 551 s |
+| lvs, erc, xor, views | 53 s | 79 s |
+| extract + logic | 155 s | 211 s |
+| compare (kit twins) | 54 s | 172 s (on the Liberty's decks) |
+| grade (26 references) | 257 s | 132 s |
+| cases (26 other graded submissions) | 268 s | 195 s |
+| pytest | 2541 s | 2800 s |
+| **whole run** (venv set-up included) | **63.0 min** | **69.4 min** |
 
-In pytest, the long flows run as processes of their own from collection on (`tests/conftest.py`):
-the Liberty regeneration (every timing cell at six corners, about 40 CPU-minutes), the zs_block
-flow and the two ORFS runs of gcd; the other tests run beside them and the tests that read
-their results come last. On 2 cores that took pytest from 3050 s to 2541 s; the whole run is
-still over the 60-minute target (`reports/unmet.md`). What is left is CPU, not waiting: the
-Liberty's NLDM decks (about 19 CPU-minutes) and zs_isolatch_1's setup/hold bisection (about
-17 CPU-minutes for six corners, each grid point searched at the smallest and the largest
-load; on 2 cores it ran alone for the last 630 s), OpenROAD's pin access (about 7 CPU-minutes),
-the gcd and zs_block flows. `make mc` (not part of `make test`; 200 samples x 26 cells) prints its
-own time ([time] mc).
+The second machine was slower: the stages whose work session 5 left alone (drc, lvs,
+extract + logic) took 30-50 % longer. What session 5 took out of the work: half of the
+setup/hold searches (`zistack/char/constraint.py`), 43 % of pin access (529 instead of 924
+CPU-seconds), every kit DRC and LVS and ngspice deck that `make`, the grader and the tests ran
+twice (results kept by content: `build/spice`, `build/grade/drc`, `build/lvs_store`; verification
+records tied to the layout they checked), and the grader's per-case DRC fixed cost (the cases'
+DRC layouts checked together). The run is still over the 60-minute target (`reports/unmet.md`).
+On 2 cores pytest is the Liberty regeneration's wall time: its 1194 NLDM decks took 2236 s and
+then the six setup/hold searches 546 s, while the tests, pin access and the zs_block and gcd
+flows ran beside them. An NLDM deck's cost is the PSP model evaluation of its seven copies at
+its edges (`rusage`: zs_txstc_4 11 s a deck, zs_rxinv_1 0.3 s), not its quiet windows.
+`make mc` (not part of `make test`; 200 samples x 26 cells) prints its own time ([time] mc).

@@ -6,7 +6,7 @@ Sources: ci_time, fmax, kit_compare, mc, powerup. 192 figure(s) met, 25 not met.
 
 | source | figure | target | measured | conditions | command |
 |---|---|---|---|---|---|
-| ci_time | make test wall time (clean clone) | <= 60 min on 2 cores | 63.0 min on 2 cores | the whole run's wall clock, build/started .. build/finished; clean clone of ec55546 (26 cells, six corners, 746 passed), `CI=true bash .ci/run` restricted to 2 cores with taskset -c 6,7, the machine's other 6 cores idle, 2026-12-17; pytest 2541 s of it (the Liberty regeneration's setup/hold searches alone for the last 630 s) | `make test; python -m zistack.stagetimes --record` |
+| ci_time | make test wall time (clean clone) | <= 60 min on 2 cores | 69.4 min on 2 cores | the whole run's wall clock, build/started .. build/finished; clean clone of 448ecb3 (26 cells, six corners, 746 passed), CI=true bash .ci/run restricted to 2 cores with taskset -c 6,7, the machine's other 6 cores idle, 2026-12-17; pytest 2800 s of it, all but its last minute the Liberty regeneration (NLDM decks 2236 s, then the setup/hold searches 546 s); stages whose work this session left as it was ran 30-50 % longer than in the 63.0-min run of ec55546 on 2026-12-17's earlier machine (drc 551 against 427 s, lvs/erc/xor/views 79 against 53 s, extract + logic 211 against 155 s) | `make test; python -m zistack.stagetimes --record` |
 | kit_compare | zs_lsdn_1 cell_rise / sg13g2_inv_1 cell_rise at the grid's middle | 0.90 .. 1.10 | 1.595 | mos_tt 1.20 V 25 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
 | kit_compare | zs_lsdn_1 cell_fall / sg13g2_inv_1 cell_fall at the grid's middle | 0.90 .. 1.10 | 4.277 | mos_tt 1.20 V 25 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
 | kit_compare | zs_lsdn_1 cell_rise / sg13g2_inv_1 cell_rise at the grid's middle | 0.90 .. 1.10 | 2.421 | mos_ss 1.08 V 125 °C, both extracted (kpex 2.5D) | `python -m zistack.char.compare` |
