@@ -5,7 +5,8 @@
 Per cell: FO4 tpHL/tpLH and slews, input capacitance, standby current (A=0, A=1, gate leakage
 included), the latch / STC power-up preset (VDD ramps in 1 µs and 1 ns, A low and high), tie
 output levels unloaded and at 10 µA; the kit's sg13g2_inv_1 / tiehi / tielo beside them; a P/N
-ratio sweep and a stack-upsizing sweep. Corners: mos_tt 1.20 V 25 °C (all), mos_ss 1.08 V
+ratio sweep and a stack-upsizing sweep; the reach of the down-shifter zs_lsdn_1 (its thick-oxide
+stage and its output inverter upsized) against sg13g2_inv_1 at the kit comparison's point. Corners: mos_tt 1.20 V 25 °C (all), mos_ss 1.08 V
 125 °C (delay, leakage, preset, ties), mos_ff 1.32 V −40 °C (preset). Decks, logs and
 results.json go to build/sizing/; the report to reports/sizing.md.
 `--quick` runs the reduced set of tests/test_sizing.py and writes no report.
@@ -98,6 +99,8 @@ class Cell:
 def header(cells: list[Cell], corner: str) -> str:
     lib, temp, _ = CORNERS[corner]
     lines = [f".lib cornerMOSlv.lib {lib}", ".include sg13g2_stdcell.spice", f".temp {temp}"]
+    if any("sg13_hv_" in c.text for c in cells):        # thick-oxide devices (a level shifter)
+        lines.insert(1, f".lib cornerMOShv.lib {lib}")
     seen = set()
     for c in cells:
         if c.text and c.name not in seen:
@@ -214,6 +217,50 @@ def scaled(name: str, new: str, factor: dict) -> Cell:
     return Cell(new, sub)
 
 
+# zs_lsdn_1's reach: its thick-oxide stage (MP1/MP2 x kp, MN1/MN2 x kn) and its output inverter
+# (MN3/MP3 x s) upsized, on the bench and at the grid point of the kit comparison
+# (zistack.char.compare: index 3 of sg13g2_inv_1's grid)
+REACH_CELL, REACH_INDEX = "zs_lsdn_1", 3
+REACH_KP, REACH_KN, REACH_S = (1, 2, 4, 8, 12, 24), (1, 2, 4), (1, 2, 3, 4)
+
+
+def reach_deck(c: Cell, corner: str, vin: float, inverting: bool) -> str:
+    from .bench import CORNERS as BENCH_CORNERS
+    from .twins import kit_grid
+    key = {"tt": "typ", "ss": "slow"}[corner]
+    s_idx, l_idx = kit_grid(KIT_INV, BENCH_CORNERS[key].name)
+    slew, cl = s_idx[REACH_INDEX], l_idx[REACH_INDEX]
+    v = CORNERS[corner][2]
+    tr = slew / 0.6 * 1e-9
+    t1, t2 = 1e-9, 6e-9
+    rise, fall = ("fall", "rise") if inverting else ("rise", "fall")
+    return _tpl("reach.cir.in").format(
+        cell=c.name, slew=slew, ramp=f"{slew / 0.6:.4g}", cl=cl, header=header([c], corner), vdd=v,
+        vin=f"{vin:.4g}", y_at_rise=rise, y_at_fall=fall, clf=f"{cl * 1e-12:.4g}",
+        **{k: f"{x:.4g}" for k, x in dict(vih=vin / 2, vh=v / 2, t1=t1, t1e=t1 + tr, t2=t2,
+                                          t2e=t2 + tr, tstop=t2 + tr + 5e-9).items()},
+        dut=c.inst("Xdut", A="a", Y="y", VDD="vdd", VSS="vss"))
+
+
+def reach_plan(add) -> None:
+    from .bench import in_high
+    base = cell_cdl(REACH_CELL)
+    hv_p = [d.name for d in base.devices if d.model == "sg13_hv_pmos"]
+    hv_n = [d.name for d in base.devices if d.model == "sg13_hv_nmos"]
+    out = [d.name for d in base.devices if "Y" in (d.d, d.s)]
+    for cr, key in (("tt", "typ"), ("ss", "slow")):
+        add("reach", {"cell": KIT_INV, "kp": 0, "kn": 0, "s": 1, "corner": cr},
+            reach_deck(Cell(KIT_INV), cr, CORNERS[cr][2], True))
+        vin = in_high(REACH_CELL, key)
+        for kp in REACH_KP:
+            for kn in REACH_KN:
+                for s_ in REACH_S:
+                    f = {**{n: kp for n in hv_p}, **{n: kn for n in hv_n}, **{n: s_ for n in out}}
+                    c = scaled(REACH_CELL, f"reach_{kp}_{kn}_{s_}", f)
+                    add("reach", {"cell": REACH_CELL, "kp": kp, "kn": kn, "s": s_, "corner": cr},
+                        reach_deck(c, cr, vin, False))
+
+
 # ------------------------------------------------------------------------------ the plan
 def plan(quick: bool = False) -> dict:
     """{deck name: (kind, meta, deck text)}"""
@@ -274,6 +321,7 @@ def plan(quick: bool = False) -> dict:
                     c = scaled(src, f"up_{src}_{which}_{kk}", f)
                     add("stackup", {"cell": src, "k": kk, "which": which, "corner": "tt"},
                         fo4_deck(c, "tt", load=ref))
+        reach_plan(add)
     return P
 
 
@@ -338,8 +386,8 @@ def sizes_table() -> list[str]:
                         ("zs_txinv_4", "MN[01]", "MP[01]")]),
             ("tie N/P (MnH=MnL / MpH=MpL)", [("zs_tiehi", "MNH", "MPH"), ("zs_rxstc_0", "MNL", "MPL")]),
             ("Rx stack N2/P2", [("zs_rxstc_0", "MN2", "MP2"), ("zs_rxlatch_0", "MN2", "MP2"),
-                                ("zs_txlatch_2", "MN2", "MP2")]),
-            ("Tx stack N2/P2", [("zs_txstc_2", "MN2", "MP2"), ("zs_txlatch_2", "MN2", "MP2")])]
+                                ("zs_rxstc_1", r"MN2\d*", r"MP2\d*"), ("zs_rxlatch_1", r"MN2\d*", r"MP2\d*")]),
+            ("Tx stack N2/P2", [("zs_txstc_2", r"MN2\d*", r"MP2\d*"), ("zs_txlatch_2", r"MN2\d*", r"MP2\d*")])]
     s = 0.13 / THESIS_L
     out = ["| device | thesis 0.18 µm W N / P (L 0.18) | thesis × 0.13/0.18 | ours (L 0.13 µm), per cell | P/N |",
            "|---|---|---|---|---|"]
@@ -351,7 +399,7 @@ def sizes_table() -> list[str]:
                 continue
             (wn, ln), (wp, _) = dev(cell, n), dev(cell, p)
             mult = len([x for x in cell_cdl(cell).devices if re.fullmatch(n, x.name)])
-            ours.append(f"{cell} {wn:.3g} / {wp:.3g}" + (f" (×{mult} fingers)" if mult > 1 else ""))
+            ours.append(f"{cell} {wn:.3g} / {wp:.3g}" + (f" (×{mult} in parallel)" if mult > 1 else ""))
             pn.add(f"{wp / wn:.2f}")
         out.append(f"| {role} | {tn:g} / {tp:g} | {tn * s:.2f} / {tp * s:.2f} | {'; '.join(ours)} | "
                    f"{', '.join(sorted(pn))} (thesis {tp / tn:.2f}) |")
@@ -386,9 +434,13 @@ def summary(data: dict) -> list[str]:
                    f"{worst:.3f} V (1 ns ramps, where Vp and Vn start together and resolve during the ramp).")
     rec = select(data, "recover")
     if rec:
-        t = [r[k] - 10e-9 for r in rec for k in r if k.startswith("trec")]
+        ran = [r for r in rec if not r.get("_aborted")]
+        t = [r[k] - 10e-9 for r in ran for k in r if k.startswith("trec")]
         slow = "never (> 10 ms)" if any(math.isnan(x) for x in t) else f"{max(t) * 1e6:.2g} µs"
-        out.append(f"- A latch forced into the wrong state recovers by leakage alone; slowest: {slow}.")
+        stopped = len(rec) - len(ran)
+        out.append(f"- A latch forced into the wrong state recovers by leakage alone; slowest: {slow}"
+                   + (f" ({stopped} of {len(rec)} runs stopped by ngspice: bench errors, no figure)"
+                      if stopped else "") + ".")
     ties = select(data, "tie")
     if ties:
         w = max((abs((CORNERS[r['corner']][2] - r['v1']) if TIE_OUT[r['cell']] == 'L_HI' else r['v1'])
@@ -469,6 +521,10 @@ def report(data: dict, cmd: str = "make sizing") -> str:
               "it (nodeset) converges to the wanted state (table below). Transient to 10 ms.", "",
               "| cell | corner | A | t_rec (first pair) | final Vp / Vn V | final Y V |", "|---|---|---|---|---|---|"]
         for r in sorted(rec, key=lambda r: (r["cell"], r["corner"], r["a"])):
+            if r.get("_aborted"):          # a stopped transient is a bench error, never a figure
+                L.append(f"| {r['cell']} | {r['corner']} | {'high' if r['a'] else 'low'} | bench error: "
+                         f"ngspice stopped ({r['_aborted'].split(';')[0].strip()}) | – | – |")
+                continue
             i0 = min(int(k[4:]) for k in r if k.startswith("trec"))
             t = r[f"trec{i0}"] - 10e-9
             ts = "> 10 ms" if math.isnan(t) else (f"{t * 1e6:.3g} µs" if t < 1e-3 else f"{t * 1e3:.3g} ms")
@@ -537,7 +593,48 @@ def report(data: dict, cmd: str = "make sizing") -> str:
             d = (r["tphl"] + r["tplh"]) / 2
             L.append(f"| {r['cell']} | {r['which']} | {r['k'].replace('p', '.')} | {_ps(r['tphl'])} | "
                      f"{_ps(r['tplh'])} | {_ps(d)} | {d / bd:.2f} | {cin(r, v)[0] * 1e15:.2f} |")
+    if select(data, "reach"):
+        L += [""] + reach_report(data)
     return "\n".join(L) + "\n"
+
+
+def reach_report(data: dict) -> list:
+    """zs_lsdn_1 upsized against sg13g2_inv_1 at the kit comparison's grid point."""
+    from .bench import CORNERS as BENCH_CORNERS
+    from .twins import kit_grid
+    s_idx, l_idx = kit_grid(KIT_INV, BENCH_CORNERS["typ"].name)
+    L = [f"## {REACH_CELL}: how far upsizing reaches toward {KIT_INV}'s delay (tt and ss)", "",
+         f"The kit comparison (`make compare`) judges a cell `_1` by its delay at the middle of "
+         f"{KIT_INV}'s grid (index {REACH_INDEX}: input transition {s_idx[REACH_INDEX]} ns 20-80 %, "
+         f"load {l_idx[REACH_INDEX]} pF): within ±10 % of {KIT_INV}'s, both edges, at typ and slow. "
+         f"Here the same point at schematic level (no wiring, so faster than the extracted cells), "
+         f"with {REACH_CELL}'s thick-oxide stage (MP1/MP2 × kp, MN1/MN2 × kn: width, as more "
+         f"fingers would draw it) and its output inverter (MN3/MP3 × s) upsized. Its input swings "
+         f"0 to the 3.3 V domain's supply (3.30 V tt, 2.97 V ss) and its delays run from that "
+         f"swing's 50 %; {KIT_INV}'s input swings to VDD. Ratio = ours / {KIT_INV}'s "
+         f"(rise: Y rising; {KIT_INV} inverts, so its Y rise follows A falling).", "",
+         "| kp | kn | s | rise tt | fall tt | rise ss | fall ss | worst |", "|---|---|---|---|---|---|---|---|"]
+    ref = {cr: one(data, "reach", cell=KIT_INV, corner=cr) for cr in ("tt", "ss")}
+    rows = []
+    for kp in REACH_KP:
+        for kn in REACH_KN:
+            for s_ in REACH_S:
+                rat = []
+                for cr in ("tt", "ss"):
+                    r = one(data, "reach", cell=REACH_CELL, kp=kp, kn=kn, s=s_, corner=cr)
+                    rat += [r["din_rise"] / ref[cr]["din_fall"], r["din_fall"] / ref[cr]["din_rise"]]
+                rows.append((kp, kn, s_, rat, max(abs(x - 1) for x in rat)))
+    for kp, kn, s_, rat, w in rows:
+        L.append(f"| {kp} | {kn} | {s_} | " + " | ".join(f"{x:.2f}" for x in rat) + f" | {1 + w:.2f} |")
+    best = min(rows, key=lambda r: r[4])
+    fall = min(min(r[3][1], r[3][3]) for r in rows)
+    L += ["", f"Best of the sweep: kp {best[0]}, kn {best[1]}, s {best[2]}, its worst edge "
+              f"{1 + best[4]:.2f} × {KIT_INV}'s; the fastest falling edge anywhere in it is "
+              f"{fall:.2f} ×. What stays is the input: a falling 3.3 V input passes its 50 % "
+              f"long before it reaches the thick-oxide stage's threshold (VM, reports/levelshift.md "
+              f"§C), and that stage's PMOS has only VDD of gate drive while A still falls. Within "
+              f"this sweep no sizing brings both edges within 10 % of {KIT_INV}'s delay."]
+    return L
 
 
 def main(argv=None) -> int:
