@@ -188,6 +188,6 @@ records tied to the layout they checked), and the grader's per-case DRC fixed co
 DRC layouts checked together). The run is still over the 60-minute target (`reports/unmet.md`).
 On 2 cores pytest is the Liberty regeneration's wall time: its 1194 NLDM decks took 2236 s and
 then the six setup/hold searches 546 s, while the tests, pin access and the zs_block and gcd
-flows ran beside them. An NLDM deck's cost is the PSP model evaluation of its seven copies at
-its edges (`rusage`: zs_txstc_4 11 s a deck, zs_rxinv_1 0.3 s), not its quiet windows.
+flows ran beside them (`build/char/lib_regen.log` has both times). An NLDM deck costs in
+proportion to its devices (seven copies of the cell): the stacked x4 cells' decks cost the most.
 `make mc` (not part of `make test`; 200 samples x 26 cells) prints its own time ([time] mc).
