@@ -1,4 +1,5 @@
 """Where the process kit lives. Only $PDK_ROOT/ihp-sg13g2 is used."""
+import hashlib
 import os
 from pathlib import Path
 
@@ -40,3 +41,16 @@ def stdcell_cdl() -> Path:
 def kit_python() -> str:
     """The interpreter that runs the kit's run_drc.py / run_lvs.py (needs klayout.db)."""
     return os.environ.get("PYTHON_EXE") or "python3"
+
+
+def files_stamp(*paths) -> str:
+    """Digest of the files under `paths` (folders or files) by name, size and modification
+    time: what a result kept by content depends on besides its own inputs (the kit's decks and
+    models, the code that runs them)."""
+    h = hashlib.sha256()
+    for root in map(Path, paths):
+        for f in sorted(root.rglob("*")) if root.is_dir() else [root]:
+            if f.is_file():
+                st = f.stat()
+                h.update(f"{f} {st.st_size} {st.st_mtime_ns}\n".encode())
+    return h.hexdigest()

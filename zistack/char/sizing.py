@@ -600,7 +600,7 @@ def report(data: dict, cmd: str = "make sizing") -> str:
 
 def reach_report(data: dict) -> list:
     """zs_lsdn_1 upsized against sg13g2_inv_1 at the kit comparison's grid point."""
-    from .bench import CORNERS as BENCH_CORNERS
+    from .bench import CORNERS as BENCH_CORNERS, in_high
     from .twins import kit_grid
     s_idx, l_idx = kit_grid(KIT_INV, BENCH_CORNERS["typ"].name)
     L = [f"## {REACH_CELL}: how far upsizing reaches toward {KIT_INV}'s delay (tt and ss)", "",
@@ -610,7 +610,8 @@ def reach_report(data: dict) -> list:
          f"Here the same point at schematic level (no wiring, so faster than the extracted cells), "
          f"with {REACH_CELL}'s thick-oxide stage (MP1/MP2 × kp, MN1/MN2 × kn: width, as more "
          f"fingers would draw it) and its output inverter (MN3/MP3 × s) upsized. Its input swings "
-         f"0 to the 3.3 V domain's supply (3.30 V tt, 2.97 V ss) and its delays run from that "
+         f"0 to the 3.3 V domain's supply ({in_high(REACH_CELL, 'typ'):.2f} V tt, "
+         f"{in_high(REACH_CELL, 'slow'):.2f} V ss) and its delays run from that "
          f"swing's 50 %; {KIT_INV}'s input swings to VDD. Ratio = ours / {KIT_INV}'s "
          f"(rise: Y rising; {KIT_INV} inverts, so its Y rise follows A falling).", "",
          "| kp | kn | s | rise tt | fall tt | rise ss | fall ss | worst |", "|---|---|---|---|---|---|---|---|"]

@@ -91,16 +91,10 @@ INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^\s'\"]+)", re.M | re
 
 @lru_cache(maxsize=1)
 def setup_stamp() -> str:
-    """The ngspice build and the kit's ngspice set-up (every file under KIT_SPICE, by name,
-    size and modification time): what a deck's result depends on besides its text."""
-    h = hashlib.sha256(version().encode())
-    for sub in KIT_SPICE:
-        root = kit.kit_root() / sub
-        for f in sorted(root.rglob("*")) if root.is_dir() else ():
-            if f.is_file():
-                st = f.stat()
-                h.update(f"{sub}/{f.relative_to(root)} {st.st_size} {st.st_mtime_ns}\n".encode())
-    return h.hexdigest()
+    """The ngspice build and the kit's ngspice set-up (the files under KIT_SPICE): what a
+    deck's result depends on besides its text."""
+    return hashlib.sha256((version() + kit.files_stamp(*(kit.kit_root() / sub for sub in KIT_SPICE))
+                           ).encode()).hexdigest()
 
 
 def deck_key(text: str, run_dir: Path) -> str:

@@ -306,17 +306,9 @@ def attribute(report: Path, layout_path: Path, cell: str, part: "Part | None" = 
 
 @lru_cache(maxsize=1)
 def _checker_stamp() -> str:
-    """What else a stored result depends on: the kit's DRC decks (by name, size and
-    modification time) and the code that runs and reads them."""
-    h = hashlib.sha256()
-    decks = kit.kit_root() / "libs.tech/klayout/tech/drc"
-    for f in sorted(decks.rglob("*")):
-        if f.is_file():
-            st = f.stat()
-            h.update(f"{f.relative_to(decks)} {st.st_size} {st.st_mtime_ns}\n".encode())
-    for src in (Path(__file__), Path(run_drc.__code__.co_filename)):
-        h.update(src.read_bytes())
-    return h.hexdigest()
+    """What else a stored result depends on: the kit's DRC decks and the code that runs and
+    reads them."""
+    return kit.files_stamp(kit.drc_dir(), Path(__file__), Path(run_drc.__code__.co_filename))
 
 
 def structure_digest(path: Path) -> str:
@@ -383,7 +375,9 @@ def run_batch(jobs: list, chunks: int, run_dir: Path) -> int:
         out_dir = Path(run_dir) / f"batch{k}"
         out_dir.mkdir(parents=True, exist_ok=True)
         batch = db.Layout()
-        batch.dbu = 0.001
+        first = db.Layout()
+        first.read(str(group[0][0]))
+        batch.dbu = first.dbu
         top = batch.create_cell(BATCH_TOP)
         parts, x = [], 0.0
         for j, (layout, cell, _) in enumerate(group):

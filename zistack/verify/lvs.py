@@ -87,12 +87,7 @@ def mismatch_reason(lvsdb: Path, limit: int = 8) -> str:
 
 @lru_cache(maxsize=1)
 def _checker_stamp() -> str:
-    h = hashlib.sha256(Path(__file__).read_bytes())
-    for f in sorted(kit.lvs_dir().rglob("*")):
-        if f.is_file():
-            st = f.stat()
-            h.update(f"{f.relative_to(kit.lvs_dir())} {st.st_size} {st.st_mtime_ns}\n".encode())
-    return h.hexdigest()
+    return kit.files_stamp(kit.lvs_dir(), Path(__file__))
 
 
 def _key(gds: Path, topcell: str, cdl: Path) -> str:

@@ -181,8 +181,8 @@ a figure in `reports/unmet.md`. Two runs on 2026-12-17, on the machines of two s
 
 The second machine was slower: the stages whose work session 5 left alone (drc, lvs,
 extract + logic) took 30-50 % longer. What session 5 took out of the work: half of the
-setup/hold searches (`zistack/char/constraint.py`), 43 % of pin access (529 instead of 924
-CPU-seconds), every kit DRC and LVS and ngspice deck that `make`, the grader and the tests ran
+setup/hold searches (`zistack/char/constraint.py`), part of pin access (one access point asked
+per pin, `zistack/verify/pin_access.py` says why the verdict is the same), every kit DRC and LVS and ngspice deck that `make`, the grader and the tests ran
 twice (results kept by content: `build/spice`, `build/grade/drc`, `build/lvs_store`; verification
 records tied to the layout they checked), and the grader's per-case DRC fixed cost (the cases'
 DRC layouts checked together). The run is still over the 60-minute target (`reports/unmet.md`).
